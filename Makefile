@@ -1,0 +1,53 @@
+# ------------------------------------------------------------------------------
+# Makefile - netlists, logic and sign-off of crux_tune
+# ------------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+
+CELLS    := lna_core lna_bias tank_bank peak_detector hold_pair strongarm
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists logic setup calibrate test signoff clean
+
+all: netlists logic
+
+# Leaf netlists
+# xschem runs that start together can exit with no netlist unless
+# $HOME/.xschem exists and undo is kept in memory.
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
+	@test -s $@
+
+# Search logic for d_cosim
+logic: build/logic/cal_search.vvp
+
+build/logic/cal_search.vvp: rtl/cal_search.sv rtl/cal_search_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+# Python packages
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# Main job, tests and sign-off
+calibrate: all setup
+	signoff sim signoff/crux_tune.toml calibration --corner tt
+
+test: all setup
+	$(PYTHON) -m pytest -q
+
+signoff: all setup
+	signoff run signoff/crux_tune.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# calibration.py - whole-circuit calibration and its AC check
+# ------------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from crux_measure import MeasurementError, calibration, ngspice_data  # noqa: E402
+
+STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                     r"unable to open|cannot open|could not find|singular matrix", re.I | re.M)
+
+
+def fail(message):
+    print(f"calibration: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def local_netlists(folder):
+    """Copies of the levels above the leaves, which take their leaves from $SIGNOFF_NETLIST alone."""
+    leaves = re.compile(r"(?im)^\.include\s+\S*build/netlist/\S+\n")
+    analog = leaves.sub("", (ROOT / "netlist/crux_tune.spice").read_text())
+    analog = analog.replace(".include coil.spice", f'.include "{ROOT / "netlist/coil.spice"}"')
+    (folder / "crux_tune.spice").write_text(analog)
+
+    # ngspice lowers the case of a path in sim_args, so the logic is linked here
+    logic = folder / "cal_search.vvp"
+    logic.unlink(missing_ok=True)
+    logic.symlink_to(ROOT / "build/logic/cal_search.vvp")
+    top = (ROOT / "netlist/crux_tune_top.spice").read_text()
+    top = re.sub(r"(?im)^\.include\s+\S*crux_tune\.spice\s*$", '.include "crux_tune.spice"', top)
+    (folder / "crux_tune_top.spice").write_text(top)
+
+
+def simulate(folder, name, body, includes):
+    deck = folder / f"{name}.sp"
+    lines = [f"* {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+             f'.include "{STDCELLS}"', f'.include "{ROOT / "netlist/board.spice"}"']
+    lines += [f'.include "{path}"' for path in includes]
+    deck.write_text("\n".join(lines) + "\n" + body + "\n.end\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(folder / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if done.returncode or (found := FAILURE.search(text)):
+        fail(f"ngspice failed in {name}: {found[0] if done.returncode == 0 else f'exit code {done.returncode}'}; see {folder / name}.log")
+    return text, seconds
+
+
+def body(name):
+    text = (ROOT / "benches" / name).read_text()
+    return "\n".join(line for line in text.split("\n")[1:])
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    local_netlists(folder)
+
+    # Transient from power-up
+    _, seconds = simulate(folder, "transient", body("calibration_transient.sp"),
+                          [folder / "crux_tune.spice", folder / "crux_tune_top.spice"])
+    wave = ngspice_data.read_columns(folder / "calibration_transient.txt", required=calibration.TRANSIENT_NAMES)
+    search = calibration.transient_figures(wave, vdd)
+
+    # AC over the eight codes
+    log, _ = simulate(folder, "ac", body("calibration_ac.sp"), [folder / "crux_tune.spice"])
+    rows = [line.split()[1:] for line in log.split("\n") if line.startswith("ac_row ")]
+    gain, drain = calibration.ac_rows(rows)
+    sweep = calibration.ac_figures(gain, drain, search["level_mv"])
+
+    figures = search | sweep
+    figures["code_error_lsb"] = abs(search["cal_code"] - sweep["ac_best_code"])
+    figures["transient_cpu_s"] = seconds
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for code, value in enumerate(gain):
+        print(f"ac_s21_code{code}_db = {20 * np.log10(value):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        fail(str(error))

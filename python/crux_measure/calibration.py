@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------------------
+# calibration.py - figures of the whole-circuit calibration run
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from . import MeasurementError
+
+CONTROLS = ("bank0", "bank1", "bank2", "sample_present", "sample_best", "compare_clock", "detector_reset")
+TRANSIENT_NAMES = ("time", "power", "done_out", "code_bit0", "code_bit1", "code_bit2", *CONTROLS, "level", "present", "best", "gate")
+IDLE_WINDOW = 50e-9
+
+
+def edges(time, signal, threshold):
+    """Crossing times of the threshold, interpolated, each with +1 for a rise and -1 for a fall."""
+    above = signal > threshold
+    places = np.flatnonzero(above[1:] != above[:-1])
+    found = []
+    for index in places:
+        share = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+        found.append((time[index] + share * (time[index + 1] - time[index]), 1 if above[index + 1] else -1))
+    return found
+
+
+def value_at(time, signal, when):
+    return float(np.interp(when, time, signal))
+
+
+def transient_figures(wave, vdd):
+    time, half = wave["time"], vdd / 2
+    rises = [when for when, sense in edges(time, wave["done_out"], half) if sense > 0]
+    if not rises:
+        raise MeasurementError(f"done never rose within {time[-1] * 1e9:.0f} ns, so the search did not finish")
+    finished = rises[0]
+    if time[-1] - finished < IDLE_WINDOW:
+        raise MeasurementError(f"the run ends {(time[-1] - finished) * 1e9:.1f} ns after done, too short for the idle power")
+
+    # Code found and idle power
+    code = sum(1 << bit for bit in range(3) if wave[f"code_bit{bit}"][-1] > half)
+    idle = time >= finished
+    power_mw = float(np.mean(wave["power"][idle])) * 1e3
+
+    # Gate bias at the start of the search
+    starts = [when for when, sense in edges(time, wave["sample_present"], half) if sense > 0]
+    if not starts:
+        raise MeasurementError("sample_present never rose, so the search never started")
+    gate_settled_pct = 100 * value_at(time, wave["gate"], starts[0]) / wave["gate"][-1]
+
+    # Hold switches against strobes, resets and code changes
+    openings = [when for name in ("sample_present", "sample_best") for when, sense in edges(time, wave[name], half) if sense < 0]
+    others = [when for when, sense in edges(time, wave["compare_clock"], half) if sense > 0]
+    others += [when for name in ("detector_reset", "bank0", "bank1", "bank2") for when, _ in edges(time, wave[name], half)]
+    if not openings or not others:
+        raise MeasurementError("no hold switch opened, or no strobe, reset or code change was seen")
+    least_gap_ns = min(abs(first - second) for first in openings for second in others) * 1e9
+
+    # Detector level at the best code
+    resets = [when for when, sense in edges(time, wave["detector_reset"], half) if sense < 0]
+    best_holds = [when for when, sense in edges(time, wave["sample_best"], half) if sense < 0]
+    if not resets or not best_holds:
+        raise MeasurementError("the detector was never reset, or the best level was never held")
+    reset_level = value_at(time, wave["level"], resets[-1] - 0.5e-9)
+    level_mv = (value_at(time, wave["best"], time[-1]) - reset_level) * 1e3
+
+    return {"cal_code": code, "power_mw": power_mw, "gate_settled_pct": gate_settled_pct,
+            "least_switch_gap_ns": least_gap_ns, "level_mv": level_mv, "done_ns": finished * 1e9}
+
+
+def ac_rows(rows):
+    """Gain and drain amplitude of codes 0 to 7 from the AC deck's rows 'code gain drain'."""
+    table = {}
+    for row in rows:
+        try:
+            code, gain, drain = int(row[0]), float(row[1]), float(row[2])
+        except (ValueError, IndexError):
+            raise MeasurementError(f"garbled AC row: {' '.join(row)!r}") from None
+        if not (np.isfinite(gain) and np.isfinite(drain)) or code in table:
+            raise MeasurementError(f"AC row of code {code} is not finite or repeats")
+        table[code] = (gain, drain)
+    if sorted(table) != list(range(8)):
+        raise MeasurementError(f"AC rows cover codes {sorted(table)}, not 0 to 7")
+    return np.array([table[code][0] for code in range(8)]), np.array([table[code][1] for code in range(8)])
+
+
+def peak(amplitude):
+    """Vertex and curvature of the parabola through the largest amplitude and its two neighbours."""
+    centre = int(np.clip(np.argmax(amplitude), 1, len(amplitude) - 2))
+    low, middle, high = amplitude[centre - 1:centre + 2]
+    curvature = (low - 2 * middle + high) / 2
+    if curvature >= 0:
+        raise MeasurementError("the drain amplitude has no peak over the codes")
+    slope = (high - low) / 2
+    offset = -slope / (2 * curvature)
+    return centre + offset, lambda code: middle + slope * (code - centre) + curvature * (code - centre) ** 2
+
+
+def ac_figures(gain, drain, level_mv):
+    """The AC best code, and the level difference of the codes 0.5 and 1.5 LSB from the tank's peak."""
+    best = int(np.argmax(gain))
+    if np.sum(gain == gain[best]) > 1:
+        best = int(np.flatnonzero(gain == gain[best])[0])
+    vertex, amplitude = peak(drain)
+    sides = [(amplitude(vertex + side * 0.5) - amplitude(vertex + side * 1.5)) / amplitude(vertex) for side in (-1, 1)]
+    return {"ac_best_code": best, "tank_peak_code": vertex, "deciding_difference_mv": level_mv * min(sides)}
