@@ -29,7 +29,7 @@ logic: build/logic/cal_search.vvp
 
 build/logic/cal_search.vvp: rtl/cal_search.sv rtl/cal_search_cosim.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -Wall -s cal_search_cosim -o $@ $^
 
 # Python packages
 setup: build/setup.stamp

@@ -26,7 +26,7 @@ rload      rfout 0            50
 * Clock and reset
 vclock     clock_source 0     pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclock     clock_source clk   50
-vreset     reset_source 0     pwl(0 0 100n 0 100.1n {vdd})
+vreset     reset_source 0     pwl(0 0 102n 0 102.1n {vdd})
 rreset     reset_source rst_n 50
 
 xtop       rfin rfout iref clk rst_n done code0 code1 code2 vdd_pin 0 crux_tune_top

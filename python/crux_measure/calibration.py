@@ -5,6 +5,7 @@
 import numpy as np
 
 from . import MeasurementError
+from .codes import best_code
 
 CONTROLS = ("bank0", "bank1", "bank2", "sample_present", "sample_best", "compare_clock", "detector_reset")
 TRANSIENT_NAMES = ("time", "power", "done_out", "code_bit0", "code_bit1", "code_bit2", *CONTROLS, "level", "present", "best", "gate")
@@ -96,9 +97,7 @@ def peak(amplitude):
 
 def ac_figures(gain, drain, level_mv):
     """The AC best code, and the level difference of the codes 0.5 and 1.5 LSB from the tank's peak."""
-    best = int(np.argmax(gain))
-    if np.sum(gain == gain[best]) > 1:
-        best = int(np.flatnonzero(gain == gain[best])[0])
+    best = best_code(gain)
     vertex, amplitude = peak(drain)
     sides = [(amplitude(vertex + side * 0.5) - amplitude(vertex + side * 1.5)) / amplitude(vertex) for side in (-1, 1)]
     return {"ac_best_code": best, "tank_peak_code": vertex, "deciding_difference_mv": level_mv * min(sides)}
