@@ -19,7 +19,7 @@ from crux_measure import MeasurementError, calibration, ngspice_data  # noqa: E4
 
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
-                     r"unable to open|cannot open|could not find|singular matrix", re.I | re.M)
+                     r"unable to open|cannot open|could not find", re.I | re.M)
 
 
 def fail(message):

@@ -36,7 +36,7 @@ xtop       rfin rfout iref clk rst_n done code0 code1 code2 vdd_pin 0 crux_tune_
 + v(xtop.xcore.sample_present) v(xtop.xcore.sample_best)
 + v(xtop.xcore.compare_clock) v(xtop.xcore.detector_reset)
 + v(xtop.xcore.level) v(xtop.xcore.present) v(xtop.xcore.best)
-+ v(xtop.xcore.xamp.gate)
++ v(xtop.xcore.xamp.g)
 
 .control
 set wr_singlescale
@@ -58,7 +58,7 @@ let detector_reset = v(xtop.xcore.detector_reset)
 let level = v(xtop.xcore.level)
 let present = v(xtop.xcore.present)
 let best = v(xtop.xcore.best)
-let gate = v(xtop.xcore.xamp.gate)
+let gate = v(xtop.xcore.xamp.g)
 wrdata calibration_transient.txt power done_out code_bit0 code_bit1 code_bit2
 + bank0 bank1 bank2 sample_present sample_best compare_clock detector_reset
 + level present best gate

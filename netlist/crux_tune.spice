@@ -25,8 +25,8 @@ xesdn2     vdd rfin vss diodevss_2kv
 * Amplifier
 xamp       rfin src drain rfout vbias vcas vss lna_core
 xbias      iref vbias vcas vdd vss lna_bias
-xls        src vss coil l=1.0n q=15
-xld        vdd drain coil l=4.5n q=12
+xls        src vss coil l=1.05n q=15
+xld        vdd drain coil l=3.25n q=12
 xbank      drain bank0 bank1 bank2 vdd vss tank_bank
 
 * RF output pad
