@@ -41,8 +41,11 @@ xtop       rfin rfout iref clk rst_n done code0 code1 code2 vdd_pin 0 crux_tune_
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 2.25u 0 10p
-linearize 25p
+
+* The run covers a search in which every code wins (204 cycles after the
+* reset) and 100 ns of idle after it.
+tran 25p 2.25u 0 10p
+linearize
 let power = -v(vdd_pin) * i(vramp)
 let done_out = v(done)
 let code_bit0 = v(code0)

@@ -33,7 +33,7 @@ def record(code=5, done_at=1.0e-6, stop=1.2e-6, opening=9.5e-9):
     wave["level"] = np.full_like(time, 0.30)
     wave["present"] = np.full_like(time, 0.35)
     wave["best"] = np.full_like(time, 0.38)
-    wave["gate"] = 0.55 * (1 - np.exp(-time / 20e-9))
+    wave["gate"] = 0.55 * (1 - np.exp(-time / 20e-9)) + 0.05 * np.sin(2 * np.pi * 3.55e9 * time)
     return wave
 
 
@@ -47,7 +47,9 @@ def test_transient_figures():
     assert figures["cal_code"] == 5
     assert figures["power_mw"] == pytest.approx(7.5)
     assert figures["level_mv"] == pytest.approx(80.0)
-    assert figures["gate_settled_pct"] == pytest.approx(100 * (1 - np.exp(-2.5)), rel=1e-3)
+    span = 20 / 3.55e9
+    settled = 1 - 20e-9 / span * (np.exp(-(50e-9 - span) / 20e-9) - np.exp(-2.5))
+    assert figures["gate_settled_pct"] == pytest.approx(100 * settled, rel=2e-3)
     assert figures["least_switch_gap_ns"] == pytest.approx(0.5, abs=0.03)
 
 

@@ -10,6 +10,7 @@ from .codes import best_code
 CONTROLS = ("bank0", "bank1", "bank2", "sample_present", "sample_best", "compare_clock", "detector_reset")
 TRANSIENT_NAMES = ("time", "power", "done_out", "code_bit0", "code_bit1", "code_bit2", *CONTROLS, "level", "present", "best", "gate")
 IDLE_WINDOW = 50e-9
+TONE_PERIODS = 20 / 3.55e9
 
 
 def edges(time, signal, threshold):
@@ -25,6 +26,14 @@ def edges(time, signal, threshold):
 
 def value_at(time, signal, when):
     return float(np.interp(when, time, signal))
+
+
+def mean_before(time, signal, when, span=TONE_PERIODS):
+    """Mean over whole periods of the tone that end at 'when', so the tone's ripple drops out."""
+    inside = (time > when - span) & (time <= when)
+    if not inside.any():
+        raise MeasurementError(f"no samples in the {span * 1e9:.2f} ns before {when * 1e9:.1f} ns")
+    return float(np.mean(signal[inside]))
 
 
 def transient_figures(wave, vdd):
@@ -45,7 +54,7 @@ def transient_figures(wave, vdd):
     starts = [when for when, sense in edges(time, wave["sample_present"], half) if sense > 0]
     if not starts:
         raise MeasurementError("sample_present never rose, so the search never started")
-    gate_settled_pct = 100 * value_at(time, wave["gate"], starts[0]) / wave["gate"][-1]
+    gate_settled_pct = 100 * mean_before(time, wave["gate"], starts[0]) / mean_before(time, wave["gate"], time[-1])
 
     # Hold switches against strobes, resets and code changes
     openings = [when for name in ("sample_present", "sample_best") for when, sense in edges(time, wave[name], half) if sense < 0]
