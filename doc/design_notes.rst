@@ -13,3 +13,115 @@ Each entry below is a failure met while the first circuit was built, with its
 cause and the fix that is now in the design. Figures name the run that made
 them.
 
+1.1 Tank bank off-state bias drew current
+-----------------------------------------
+
+A 20 kohm rppd from each switch drain to vdd reverse-biased the off
+switches, but drew 58 uA through every cell whose switch was on. It was
+replaced by a weak pmos pull-up gated by the bit itself, which draws no
+static current.
+
+1.2 Off-state pull-up loaded the tank
+-------------------------------------
+
+A 0.3/0.13 um pmos pull-up (about 8 kohm) across the 10 fF of an off switch
+made the off cells lossy, about 3 kohm across the tank for four cells, and
+cost about 1 dB of S21. A 0.15/2 um device (about 140 kohm) removed the loss.
+
+1.3 Replica ratio gave 4.7 mA
+-----------------------------
+
+A 60:1 mirror gave 4.7 mA instead of 6 mA, because M1 runs at a drain-source
+voltage of 0.34 V against the replica's 0.6 V and its source sits on the
+drop across Ls. The ratio is now 78:1, which gives 6.0 mA at tt
+(rf.m1_current_ma, schematic).
+
+1.4 Bank unit capacitor shrank during sizing
+--------------------------------------------
+
+Left free, the sizing runs shrank the bank's unit capacitor towards zero,
+because every femtofarad of bank costs gain. The LSB is held at about 3% of
+the tank frequency instead, and Ld came down to 3.25 nH to carry the bank,
+which costs about 1 dB of S21 against the 16.5 dB target.
+
+1.5 The analog top lost 0.6 dB against the sizing deck
+------------------------------------------------------
+
+vcas decoupled by 4 pF in all (11 ohm at 3.55 GHz) cost 0.37 dB, and bank
+switch gates held only by the stdcell drivers cost 0.25 dB. lna_core now
+holds 6 pF on vcas, and each bank cell holds 200 fF on its switch gate.
+
+1.6 Gate time constant over 45 ns
+---------------------------------
+
+The gate node measured 2.77 pF with the DC block, not the 2.2 pF estimated,
+so an 18 kohm bias resistor gave 50 ns. It is now 15 kohm (42 ns).
+
+1.7 Two-tone record one common period short
+-------------------------------------------
+
+The tones at 3.525 and 3.575 GHz repeat every 40 ns, not 20 ns, and a 40 ns
+record started at tstart spans 39.999 ns, so the IIP3 measurement refused
+it. The bench keeps 41 ns after 20 ns of settling.
+
+1.8 ngspice reads a file name as a variable
+-------------------------------------------
+
+In the control block ngspice took ``rf_sp_$code.txt`` as the variable
+``code.txt``. The benches write ``rf_sp_{$code}.txt``.
+
+1.9 Port sources are noiseless
+------------------------------
+
+An sp port source keeps its 50 ohm in every analysis, and that resistance
+is noiseless in .noise. The rf bench therefore cuts the port's own
+resistance to 1 mohm for .noise and raises the explicit 290 K source
+resistor from 1 mohm to 50 ohm. The figure agrees with a plain deck that has
+an ordinary 50 ohm source.
+
+1.10 A missing compiled logic file does not stop ngspice
+--------------------------------------------------------
+
+With no .vvp file d_cosim prints 'Unable to open input file' and ngspice
+exits 0 with the logic dead. The calibration runner treats that line as a
+failed run.
+
+1.11 linearize takes its step from the analysis
+-----------------------------------------------
+
+``linearize 25p`` read the step as a vector name and left the calibration
+transient with no uniform plot, so every figure failed. The transient now
+asks for a 25 ps print step, which linearize uses, with a 10 ps largest
+internal step.
+
+1.12 Gate bias read at one instant
+----------------------------------
+
+The first gate_settled_pct read the gate at one instant at the start of the
+search and at the end, so the tone's ripple on the gate entered the figure.
+Both are now means over 20 periods of the tone.
+
+1.13 Removing Cex barely moves the input match
+----------------------------------------------
+
+The planted fault no_cex leaves Cex out of lna_core. In ``signoff sim rf``
+on the schematic it moves the worst in-band S11 from -12.2 to -10.1 dB at tt
+and from -9.9 to -9.85 dB at ss_hot, so the row s11_band (at most -9 dB) is
+still met and the fault is not caught. The cause is in the sizing. M1 is
+195 um wide, so its Cgs alone is close to the shunt capacitance of pad, ESD
+and Miller capacitance, where the real part gm·Ls·C1/(C1+Cp)² is near its
+maximum and changes little with C1. Cex (66 fF) therefore only trims the
+match. A narrower M1 with a larger Cex would put the match on the slope of
+that curve and make Cex carry it. That resizing is left open, and the fault
+stays on the list of open items as a miss.
+
+2 Simulation cost
+=================
+
+The whole-circuit transient at tt (2.25 us, 10 ps largest step, reltol
+1e-4, gear) took 1017 s of CPU time in ``signoff sim signoff/crux_tune.toml
+calibration --corner tt`` on the schematic, against the 6 minutes that the
+plan budgeted. It ran 2.25 us instead of the 1.42 us of the plan, because
+the longer sequence after a win makes a search in which every code wins
+last 204 cycles. The same run with stand-ins for the detector, hold and
+comparator took 474 s, so those three cells cost about half of the time.
