@@ -115,6 +115,80 @@ match. A narrower M1 with a larger Cex would put the match on the slope of
 that curve and make Cex carry it. That resizing is left open, and the fault
 stays on the list of open items as a miss.
 
+1.14 Plain follower too weak
+----------------------------
+
+A source follower whose gate was biased through a resistor gave a level of
+only 26 mV for a 100 mV drain tone at tt, because its rise is limited to
+about n·VT·ln I0(A/(n·VT)). A pmos valley clamp on the follower gate now
+doubles the swing that the follower sees.
+
+1.15 Follower DIBL followed the supply
+--------------------------------------
+
+With its drain at vdd the follower moved the held level by 0.76 mV for a
+15 mV supply step. A replica follower, also with its drain at vdd, now sits
+inside the loop that sets the clamp supply, so the step moves the present
+level by 0.40 mV at tt (det_hold.supply_shift_mv, schematic).
+
+1.16 Bias core moved with the supply
+------------------------------------
+
+The detector's bias current moved 0.6% for a 15 mV step through DIBL of the
+four-unit device. A cascode biased from a stacked diode brought it to 0.18%.
+
+1.17 Detector bias slow to start
+--------------------------------
+
+A large filter capacitor in a one-transistor loop took about 400 ns to start
+and over 100 ns to recover from each reset. Smaller capacitors and 1 um
+mirrors bring it up about 150 ns after det_en, inside the 320 ns wait.
+
+1.18 Clamp loop lost headroom at ss_cold
+----------------------------------------
+
+With an nmos clamp, the output, the follower's Vgs and the clamp's Vgs with
+body effect reached vdd at ss_cold. A pmos diode clamp, an output of about
+0.1 V set by a current times a resistor, and a two-stage Miller loop restored
+regulation. A folded output stage first gave 1 to 3 mV of supply shift and
+was replaced by a common-source second stage.
+
+1.19 Comparator offsets from its own latch and kickback
+-------------------------------------------------------
+
+Driving the set-reset latch straight from the comparator's internal nodes
+gave a state-dependent offset above 1 mV, now removed by inverter buffers. A
+16u/2.5u input pair pulled the internal nodes to -0.8 V at the clock edge and
+its kickback flipped decisions, so the pair is now wide and short
+(160u/0.25u). A floating tail during reset let the present node drag the
+best node by about 5 mV, and the tail is now held at vss in reset.
+
+1.20 Comparator random offset over budget
+-----------------------------------------
+
+Sixteen mismatch samples of the comparator alone at 0.2 V common mode gave
+an offset sigma of about 1.96 mV, so 3 sigma is about 5.9 mV against the
+2 mV budget. The offset comes from the cross-coupled pmos pair above the
+input pair, which at the detector's low common mode reaches the input at 0.3
+to 0.8 of its own mismatch. Wider or longer latch devices made it worse, and
+drafts of a double-tail comparator and an integrating preamp did not
+converge. The calibration_mismatch row shows what this costs the search.
+
+1.21 Latch midpoint in an operating point
+-----------------------------------------
+
+The set-reset latch of the comparator can sit at its midpoint in a DC
+operating point, drawing 180 uA at ff_hot. A transient resolves it, and the
+power figure is taken from the whole-circuit transient only.
+
+1.22 Testbench slips
+--------------------
+
+The kit's stdcell ports are in the order X A VDD VSS. A parameter named
+``ln`` clashed with the ngspice function of that name. The first .meas of
+the detector bench caught the initial operating point as a transition and
+now starts after a delay.
+
 2 Simulation cost
 =================
 
@@ -123,5 +197,7 @@ The whole-circuit transient at tt (2.25 us, 10 ps largest step, reltol
 calibration --corner tt`` on the schematic, against the 6 minutes that the
 plan budgeted. It ran 2.25 us instead of the 1.42 us of the plan, because
 the longer sequence after a win makes a search in which every code wins
-last 204 cycles. The same run with stand-ins for the detector, hold and
+last 204 cycles. The four other corners took 1028 to 1049 s each and the five
+mismatch samples at tt 1013 to 1032 s each, so CI's ten whole-circuit runs
+need about 170 CPU minutes, or about 40 minutes on 8 cores. The same run with stand-ins for the detector, hold and
 comparator took 474 s, so those three cells cost about half of the time.

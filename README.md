@@ -23,7 +23,34 @@ pick the code that gives the most gain for a -30 dBm tone at 3.55 GHz.
 
 ## 2 Results
 
-RESULTS
+Every figure below comes from a simulation of the schematics (transistors,
+kit passives, estimated wire loads) in ngspice, made by
+`signoff sim signoff/crux_tune.toml BENCH --corner CORNER` on the first
+complete circuit. No layout exists yet, so no figure is extracted, and the
+model is not built yet. The worst corner is the worst of tt, ss_hot, ss_cold,
+ff_hot and ff_cold.
+
+| Row | Limit | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| S21 at 3.55 GHz | at least 12 dB | 14.62 dB | 14.00 dB (ss_hot) | rf |
+| S21 at 3.3 GHz | at least 9 dB | 13.54 dB | 13.13 dB (ss_hot) | rf |
+| S21 at 3.8 GHz | at least 9 dB | 13.08 dB | 12.46 dB (ss_hot) | rf |
+| Noise figure at 3.55 GHz | at most 4.0 dB (stretch 3.0) | 1.41 dB | 1.73 dB (ss_hot) | rf |
+| Worst S11, 3.3 to 3.8 GHz | at most -9 dB (stretch -12) | -12.17 dB | -9.93 dB (ss_hot) | rf |
+| Least mu, 0.1 to 20 GHz, all codes | at least 1 | 1.00002 | 1.00002 | rf |
+| Two-tone IIP3 | at least -12 dBm (tt) | -6.5 dBm | | iip3 |
+| Supply rejection at 100 MHz | at least 20 dB | 55.0 dB | 53.6 dB (ss_hot) | ripple |
+| Supply rejection at 1 GHz | at least 20 dB | 34.2 dB | 32.8 dB (ss_hot) | ripple |
+| Calibrated code against AC best code | at most 1 LSB | 0 (code 3) | 0 at every corner | calibration |
+| Calibrated code with mismatch, 5 samples at tt | at most 1 LSB | 0 to 1 LSB | | calibration |
+| Power after calibration | at most 10.5 mW (tt) | 7.60 mW | 8.62 mW (ff_hot) | calibration |
+
+RF figures after calibration are the worst over the code that maximises S21
+at 3.55 GHz and its two neighbours, and mu is the least over all eight codes.
+The least mu lies at 0.1 GHz, where the series output capacitor makes the
+amplifier nearly lossless, so its margin is thin. The figures that the
+design review asked for are printed by `signoff run`, and the items still open
+are in `signoff/pending`.
 
 ## 3 Use
 
