@@ -93,9 +93,10 @@ named in the last column are in ``signoff/crux_tune.toml`` and are judged by
      - The detector sensed the drain, which Ld ties to vdd, so a 15 mV supply
        step between codes read as signal and could win by 2 LSB.
      - serious
-     - The drain is AC-coupled to the follower, whose gate is biased from a
-       filtered vss-referenced voltage. The calibration bench steps the
-       supply by 15 mV on odd codes.
+     - The drain is AC-coupled to the follower, whose gate is clamped from
+       a regulated vss-referenced supply, and a replica follower inside that
+       loop cancels the follower's own supply dependence. The calibration
+       bench steps the supply by 15 mV on odd codes.
      - row ``s1_supply_shift`` (det_hold.supply_shift_mv); locked
        calibration rows with the supply step
    * - S2
