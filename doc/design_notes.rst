@@ -199,5 +199,7 @@ plan budgeted. It ran 2.25 us instead of the 1.42 us of the plan, because
 the longer sequence after a win makes a search in which every code wins
 last 204 cycles. The four other corners took 1028 to 1049 s each and the five
 mismatch samples at tt 1013 to 1032 s each, so CI's ten whole-circuit runs
-need about 170 CPU minutes, or about 40 minutes on 8 cores. The same run with stand-ins for the detector, hold and
+need about 170 CPU minutes. In ``bash .ci/run`` on a fresh clone with 8
+cores the spec check of ``signoff run`` took 2016 s. A machine with 2 cores
+would need about 90 minutes for the same runs. The same run with stand-ins for the detector, hold and
 comparator took 474 s, so those three cells cost about half of the time.
