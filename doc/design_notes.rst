@@ -10,8 +10,12 @@ crux_tune design notes
 ====================
 
 Each entry below is a failure met while the first circuit was built, with its
-cause and the fix that is now in the design. Figures name the run that made
-them.
+cause and the fix that is now in the design. Unless an entry names a bench,
+its figures come from plain ngspice runs of draft netlists of that one cell
+(transistors and kit passives, schematic level, no layout) at tt, made while
+the cell was sized and not kept. Figures that name a bench come from
+``signoff sim signoff/crux_tune.toml BENCH --corner CORNER`` on the committed
+schematics. None is from the model or from an extracted layout.
 
 1.1 Tank bank off-state bias drew current
 -----------------------------------------
@@ -107,10 +111,11 @@ Both are now means over 20 periods of the tone.
 The planted fault no_cex leaves Cex out of lna_core. In ``signoff sim rf``
 on the schematic it moves the worst in-band S11 from -12.2 to -10.1 dB at tt
 and from -9.9 to -9.85 dB at ss_hot, so the row s11_band (at most -9 dB) is
-still met and the fault is not caught. The cause is in the sizing. M1 is
-195 um wide, so its Cgs alone is close to the shunt capacitance of pad, ESD
-and Miller capacitance, where the real part gm·Ls·C1/(C1+Cp)² is near its
-maximum and changes little with C1. Cex (66 fF) therefore only trims the
+still met and the fault is not caught. The likely cause is in the sizing,
+though no sweep of Cex has confirmed it yet. M1 is 195 um wide, so its Cgs
+alone is probably close to the shunt capacitance of pad, ESD and Miller
+capacitance, where the real part gm·Ls·C1/(C1+Cp)² is near its maximum and
+changes little with C1. Cex (66 fF) therefore only trims the
 match. A narrower M1 with a larger Cex would put the match on the slope of
 that curve and make Cex carry it. That resizing is left open, and the fault
 stays on the list of open items as a miss.
@@ -188,6 +193,41 @@ The kit's stdcell ports are in the order X A VDD VSS. A parameter named
 ``ln`` clashed with the ngspice function of that name. The first .meas of
 the detector bench caught the initial operating point as a transition and
 now starts after a delay.
+
+1.23 Reset release on a clock edge
+----------------------------------
+
+The first calibration bench released rst_n at 100 ns, on a falling clock
+edge, where the falling-edge flops of cal_search load their reset value.
+It was harmless there, but the release now comes at 102 ns, away from both
+edges.
+
+1.24 A harmless warning read as a failure
+-----------------------------------------
+
+The first calibration runner treated every 'singular matrix' line in the
+ngspice log as a failed run. Every operating point of the circuit logs one
+for the rppd's internal node and for vbias on its first iteration, which
+gmin stepping resolves, so the runner would have failed every clean run. The
+pattern was dropped, and the runner keeps errors, aborted runs, a step that
+is too small and missing files.
+
+1.25 Stopping the transient at done
+-----------------------------------
+
+A run that stopped at done and resumed for 100 ns would save about 15% of
+the transient, but ``linearize`` then filled the plot out to the analysis's
+full stop time, so the idle power would have been averaged over invented
+samples. The transient runs to a fixed 2.25 us instead.
+
+1.26 Tests that could not see the fault they were for
+-----------------------------------------------------
+
+The first swapped-port test used a reciprocal pad, whose S21 equals its S12,
+so a swap of those two passed unseen. The test circuit now holds a 5 mS
+forward transconductance. The first two-tone test could not tell the end of
+the record from its start, and a decaying start-up offset now makes a
+measurement that reads the start fail.
 
 2 Simulation cost
 =================

@@ -29,6 +29,7 @@ C {devices/lab_pin.sym} 300 -180 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 -120 0 0 {name=l10 sig_type=std_logic lab=vcas}
 T {vcas = 5/6 vdd (1.0 V), 100 uA, leaves M1 about 0.35 V} 340 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=R3 w=0.5e-6 l=19.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {lower leg of the vcas divider, 10 kohm} 340 50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 70 0 0 {name=l11 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 300 130 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C2 model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}

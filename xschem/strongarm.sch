@@ -126,16 +126,19 @@ C {devices/lab_pin.sym} 940 0 2 0 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 30 2 0 {name=l70 sig_type=std_logic lab=vdd}
 T {same load on a and b in either latch state} 960 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 210 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5 um nmos against the 1 um pmos: minimum inverter, switches at mid-supply} 960 160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 940 180 2 0 {name=l71 sig_type=std_logic lab=a_b}
 C {devices/lab_pin.sym} 900 210 0 0 {name=l72 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 940 240 2 0 {name=l73 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 940 210 2 0 {name=l74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 390 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {inverter on b, sized as the one on a} 960 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 940 420 2 0 {name=l75 sig_type=std_logic lab=b_b}
 C {devices/lab_pin.sym} 900 390 0 0 {name=l76 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 940 360 2 0 {name=l77 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 940 390 2 0 {name=l78 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 570 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to M15} 960 520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 940 540 2 0 {name=l79 sig_type=std_logic lab=b_b}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l80 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 940 600 2 0 {name=l81 sig_type=std_logic lab=vss}
@@ -172,6 +175,7 @@ C {devices/lab_pin.sym} 1820 0 2 0 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 30 2 0 {name=l102 sig_type=std_logic lab=vdd}
 T {hold = nand(b_b, hold_b)} 1840 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 210 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum devices: the latch only holds a logic level} 1840 160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 240 2 0 {name=l103 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1780 210 0 0 {name=l104 sig_type=std_logic lab=hold_b}
 C {devices/lab_pin.sym} 1820 180 2 0 {name=l105 sig_type=std_logic lab=vdd}
@@ -193,6 +197,7 @@ C {devices/lab_pin.sym} 1820 720 2 0 {name=l117 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 750 2 0 {name=l118 sig_type=std_logic lab=vdd}
 T {hold_b = nand(a_b, hold)} 1840 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 930 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum devices, as the other gate} 1840 880 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 960 2 0 {name=l119 sig_type=std_logic lab=hold_b}
 C {devices/lab_pin.sym} 1780 930 0 0 {name=l120 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 1820 900 2 0 {name=l121 sig_type=std_logic lab=vdd}
@@ -203,6 +208,7 @@ C {devices/lab_pin.sym} 1780 1110 0 0 {name=l124 sig_type=std_logic lab=a_b}
 C {devices/lab_pin.sym} 1820 1140 2 0 {name=l125 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1820 1110 2 0 {name=l126 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 30 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {minimum, completes the second gate} 2280 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2260 0 2 0 {name=l127 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2220 30 0 0 {name=l128 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 2260 60 2 0 {name=l129 sig_type=std_logic lab=vss}
