@@ -23,9 +23,12 @@ iref       vdd iref           100u
 * A port source holds its own 50 ohm, which is noiseless in .noise. rsource is
 * therefore 1 mohm for the sp analysis and 50 ohm at 290 K for .noise, where
 * the port's own resistance is cut to 1 mohm. Port 2 is the noiseless load.
+* ngspice 45 reads a resistor's temp= relative to tnom (27 C) and not to the
+* circuit, so temp=-10.15 holds rsource at 290 K at every corner. The unit
+* test of the noise source runs this line alone at -20, 27 and 85 C.
 
 vport1     port1 0            dc 0 ac 1 portnum 1 z0 50
-rsource    port1 feed         1m temp=16.85
+rsource    port1 feed         1m temp=-10.15
 xlg        feed rfin          input_coil
 vport2     rfout 0            dc 0 ac 0 portnum 2 z0 50
 
