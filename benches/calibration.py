@@ -77,10 +77,12 @@ def main():
 
     # AC over the eight codes
     log, _ = simulate(folder, "ac", body("calibration_ac.sp"), [folder / "crux_tune.spice"])
-    rows = [line.split()[1:] for line in log.split("\n") if line.startswith("ac_row ")]
-    gain, drain = calibration.ac_rows(rows)
-    sweep = calibration.ac_figures(gain, drain, search["level_mv"])
+    rows = {state: [line.split()[1:] for line in log.split("\n") if line.startswith(f"ac_row_{state} ")] for state in (0, 1)}
+    gain, drain_off = calibration.ac_rows(rows[0])
+    _, drain_on = calibration.ac_rows(rows[1])
+    sweep = calibration.ac_figures(gain, drain_off, drain_on, search["held_mv"])
 
+    held = search.pop("held_mv")
     figures = search | sweep
     figures["code_error_lsb"] = abs(search["cal_code"] - sweep["ac_best_code"])
     figures["transient_cpu_s"] = seconds
@@ -88,6 +90,8 @@ def main():
         print(f"{name} = {value:.6g}")
     for code, value in enumerate(gain):
         print(f"ac_s21_code{code}_db = {20 * np.log10(value):.4f}")
+    for code, value in enumerate(held):
+        print(f"held_code{code}_mv = {value:.4f}")
 
 
 if __name__ == "__main__":

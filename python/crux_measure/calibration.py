@@ -11,6 +11,7 @@ CONTROLS = ("bank0", "bank1", "bank2", "sample_present", "sample_best", "compare
 TRANSIENT_NAMES = ("time", "power", "done_out", "code_bit0", "code_bit1", "code_bit2", *CONTROLS, "level", "present", "best", "gate")
 IDLE_WINDOW = 50e-9
 TONE_PERIODS = 20 / 3.55e9
+STROBE_LEAD = 0.1e-9
 
 
 def edges(time, signal, threshold):
@@ -73,7 +74,25 @@ def transient_figures(wave, vdd):
     level_mv = (value_at(time, wave["best"], time[-1]) - reset_level) * 1e3
 
     return {"cal_code": code, "power_mw": power_mw, "gate_settled_pct": gate_settled_pct,
-            "least_switch_gap_ns": least_gap_ns, "level_mv": level_mv, "done_ns": finished * 1e9}
+            "least_switch_gap_ns": least_gap_ns, "level_mv": level_mv, "done_ns": finished * 1e9,
+            "held_mv": held_levels(wave, half)}
+
+
+def held_levels(wave, half):
+    """Present level of each code as the comparator sees it, just before its strobe."""
+    time = wave["time"]
+    held = {}
+    for when, sense in edges(time, wave["compare_clock"], half):
+        if sense < 0:
+            continue
+        look = when - STROBE_LEAD
+        code = sum(1 << bit for bit in range(3) if value_at(time, wave[f"bank{bit}"], look) > half)
+        if code in held:
+            raise MeasurementError(f"code {code} was strobed twice")
+        held[code] = value_at(time, wave["present"], look) * 1e3
+    if sorted(held) != list(range(8)):
+        raise MeasurementError(f"the strobes cover codes {sorted(held)}, not 0 to 7")
+    return np.array([held[code] for code in range(8)])
 
 
 def ac_rows(rows):
@@ -101,12 +120,35 @@ def peak(amplitude):
         raise MeasurementError("the drain amplitude has no peak over the codes")
     slope = (high - low) / 2
     offset = -slope / (2 * curvature)
-    return centre + offset, lambda code: middle + slope * (code - centre) + curvature * (code - centre) ** 2
+    return centre + offset, curvature
 
 
-def ac_figures(gain, drain, level_mv):
-    """The AC best code, and the level difference of the codes 0.5 and 1.5 LSB from the tank's peak."""
+def local_slope(drain, held_mv, vertex, reach=2.0):
+    """Held level per volt of drain amplitude, fitted over the codes within reach of the tank's peak."""
+    near = np.abs(np.arange(len(drain)) - vertex) <= reach
+    if near.sum() < 3 or np.ptp(drain[near]) <= 0:
+        raise MeasurementError("too few distinct drain amplitudes near the peak for the detector's slope")
+    slope = np.polyfit(drain[near], held_mv[near], 1)[0]
+    if slope <= 0:
+        raise MeasurementError(f"the held level falls as the drain amplitude rises (slope {slope:.3g} mV/V)")
+    return float(slope)
+
+
+def ac_figures(gain, drain_off, drain_on, held_mv):
+    """The AC best code, the hand-over shift and the level difference that decides a result within one LSB.
+
+    The tank's peak is placed midway between two codes and moved by the
+    hand-over shift toward one side, so the codes that decide lie 0.5 - shift
+    and 1.5 - shift from the peak as the detector sees it.
+    """
     best = best_code(gain)
-    vertex, amplitude = peak(drain)
-    sides = [(amplitude(vertex + side * 0.5) - amplitude(vertex + side * 1.5)) / amplitude(vertex) for side in (-1, 1)]
-    return {"ac_best_code": best, "tank_peak_code": vertex, "deciding_difference_mv": level_mv * min(sides)}
+    vertex_off, _ = peak(drain_off)
+    vertex_on, curvature = peak(drain_on)
+    shift = abs(vertex_on - vertex_off)
+    if shift >= 0.5:
+        raise MeasurementError(f"the detector moves the tank by {shift:.2f} LSB, half a code or more")
+    near, far = 0.5 - shift, 1.5 - shift
+    amplitude_step = -curvature * (far**2 - near**2)
+    slope = local_slope(drain_on, held_mv, vertex_on)
+    return {"ac_best_code": best, "tank_peak_code": vertex_off, "handover_shift_lsb": shift,
+            "detector_slope_mv_per_mv": slope / 1e3, "deciding_difference_mv": slope * amplitude_step}
