@@ -73,6 +73,7 @@ def main():
     _, seconds = simulate(folder, "transient", body("calibration_transient.sp"),
                           [folder / "crux_tune.spice", folder / "crux_tune_top.spice"])
     wave = ngspice_data.read_columns(folder / "calibration_transient.txt", required=calibration.TRANSIENT_NAMES)
+    wave = calibration.uniform(wave)
     search = calibration.transient_figures(wave, vdd)
 
     # AC over the eight codes

@@ -31,7 +31,13 @@ rreset     reset_source rst_n 50
 
 xtop       rfin rfout iref clk rst_n done code0 code1 code2 vdd_pin 0 crux_tune_top
 
-.save v(code0) v(code1) v(code2) v(done) v(vdd_pin) i(vramp)
+* Run end
+* The run stops when done_late crosses 0.55 V, 57 to 66 ns after done, which
+* leaves the idle window for the power figure.
+rdone      done done_late         100k
+cdone      done_late 0            1p
+
+.save v(code0) v(code1) v(code2) v(done) v(done_late) v(vdd_pin) i(vramp)
 + v(xtop.xcore.bank0) v(xtop.xcore.bank1) v(xtop.xcore.bank2)
 + v(xtop.xcore.sample_present) v(xtop.xcore.sample_best)
 + v(xtop.xcore.compare_clock) v(xtop.xcore.detector_reset)
@@ -42,10 +48,11 @@ xtop       rfin rfout iref clk rst_n done code0 code1 code2 vdd_pin 0 crux_tune_
 set wr_singlescale
 set wr_vecnames
 
-* The run covers a search in which every code wins (204 cycles after the
-* reset) and 100 ns of idle after it.
+* The run may last up to a search in which every code wins (204 cycles after
+* the reset) and 100 ns of idle after it. It is written as simulated, with
+* no linearize, because linearize fills a stopped run out to its stop time.
+stop when v(done_late) > 0.55
 tran 25p 2.25u 0 10p
-linearize
 let power = -v(vdd_pin) * i(vramp)
 let done_out = v(done)
 let code_bit0 = v(code0)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from crux_measure import MeasurementError
-from crux_measure.calibration import ac_figures, ac_rows, edges, transient_figures
+from crux_measure.calibration import ac_figures, ac_rows, edges, transient_figures, uniform
 
 VDD = 1.2
 
@@ -48,6 +48,19 @@ def record(code=5, done_at=1.0e-6, stop=1.2e-6, opening=9.5e-9, strobed=range(8)
 def test_edges_are_interpolated_with_their_sense():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     assert edges(time, np.array([0.0, 1.0, 1.0, 0.0]), 0.5) == [(0.5, 1), (2.5, -1)]
+
+
+def test_uniform_grid_makes_sample_means_time_means():
+    time = np.array([0.0, 1e-9, 1.1e-9, 1.2e-9, 4e-9])
+    wave = uniform({"time": time, "power": np.array([0.0, 1.0, 1.0, 1.0, 4.0])}, step=0.5e-9)
+    assert wave["time"] == pytest.approx(np.arange(8) * 0.5e-9)
+    assert wave["power"][:3] == pytest.approx([0.0, 0.5, 1.0])
+    assert wave["power"][6] == pytest.approx(1 + 3 * 1.8 / 2.8)
+
+
+def test_time_that_does_not_rise_fails():
+    with pytest.raises(MeasurementError, match="do not rise"):
+        uniform({"time": np.array([0.0, 1e-9, 1e-9]), "power": np.zeros(3)})
 
 
 def test_transient_figures():

@@ -14,6 +14,15 @@ TONE_PERIODS = 20 / 3.55e9
 STROBE_LEAD = 0.1e-9
 
 
+def uniform(wave, step=25e-12):
+    """Every vector of a transient resampled on a uniform grid, so sample means are time means."""
+    time = wave["time"]
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the transient's time points do not rise")
+    grid = np.arange(time[0], time[-1], step)
+    return {name: grid if name == "time" else np.interp(grid, time, values) for name, values in wave.items()}
+
+
 def edges(time, signal, threshold):
     """Crossing times of the threshold, interpolated, each with +1 for a rise and -1 for a fall."""
     above = signal > threshold
