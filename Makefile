@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-CELLS    := lna_core lna_bias tank_bank peak_detector hold_pair strongarm
+CELLS    := lna_core lna_bias tank_bank rf_core peak_detector hold_pair strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists logic setup calibrate test signoff clean
@@ -15,13 +15,15 @@ all: netlists logic
 
 # Leaf netlists
 # xschem runs that start together can exit with no netlist unless
-# $HOME/.xschem exists and undo is kept in memory.
+# $HOME/.xschem exists and undo is kept in memory. rf_core finds its cells'
+# symbols beside it.
 netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o build/netlist $<
 	@test -s $@
 
 # Search logic for d_cosim

@@ -20,10 +20,6 @@ C {sg13g2_pr/rppd.sym} -400 120 0 0 {name=R1 w=0.5e-6 l=28.92e-6 model=rppd body
 C {devices/lab_pin.sym} -400 90 0 0 {name=l3 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} -400 150 0 0 {name=l4 sig_type=std_logic lab=g}
 T {15 kohm: 42 ns with the 2.8 pF gate node, Cdc included} -360 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 120 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} -200 90 0 0 {name=l5 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} -200 150 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {gate wiring} -160 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -50 200 0 0 {name=C2 model=cap_cmim w=6.63e-6 l=6.63e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -50 170 0 0 {name=l7 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -50 230 0 0 {name=l8 sig_type=std_logic lab=src}
@@ -37,10 +33,6 @@ C {devices/lab_pin.sym} 130 200 0 0 {name=l10 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 170 230 2 0 {name=l11 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 170 200 2 0 {name=l12 sig_type=std_logic lab=vss}
 T {78 fingers of 2.5 um: 6 mA at 78:1 from the replica, gm 53 mS} 190 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 350 330 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 350 300 0 0 {name=l13 sig_type=std_logic lab=src}
-C {devices/lab_pin.sym} 350 360 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {source wiring to Ls pad} 390 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 -50 0 0 {name=M2 l=0.13u w=215u ng=86 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 -80 2 0 {name=l15 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 130 -50 0 0 {name=l16 sig_type=std_logic lab=vcas}
@@ -56,7 +48,7 @@ C {sg13g2_pr/cap_cmim.sym} 450 -200 0 0 {name=C3 model=cap_cmim w=14.28e-6 l=14.
 C {devices/lab_pin.sym} 450 -230 0 0 {name=l21 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 450 -170 0 0 {name=l22 sig_type=std_logic lab=rfout}
 T {Cout 306 fF: L-match with Ld into 50 ohm, tank loaded Q about 3.5} 490 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 650 -200 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 650 -230 0 0 {name=l23 sig_type=std_logic lab=drain}
+C {sg13g2_pr/rppd.sym} 650 -200 0 0 {name=R2 w=0.5e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 650 -230 0 0 {name=l23 sig_type=std_logic lab=rfout}
 C {devices/lab_pin.sym} 650 -170 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {drain wiring to Ld} 690 -250 0 0 0.2 0.2 {}
+T {output DC path for mu and ESD} 690 -250 0 0 0.2 0.2 {}

@@ -128,7 +128,3 @@ C {sg13g2_pr/cap_cmim.sym} 1300 200 0 0 {name=C17 model=cap_cmim w=11.55e-6 l=11
 C {devices/lab_pin.sym} 1300 170 0 0 {name=l83 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 1300 230 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {cells 2 to 7 repeat cell 1 and its reasons. bit 0: cell 1, bit 1: cells 2-3, bit 2: cells 4-7} -400 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 -100 0 0 {name=C20 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -130 0 0 {name=l85 sig_type=std_logic lab=tank}
-C {devices/lab_pin.sym} 1800 -70 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {tank wiring} 1840 -150 0 0 0.2 0.2 {}
