@@ -5,11 +5,13 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CELLS    := lna_core lna_bias tank_bank rf_core peak_detector hold_pair strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic setup calibrate test signoff clean
+.PHONY: all netlists logic layout setup calibrate test signoff clean
 
 all: netlists logic
 
@@ -19,12 +21,25 @@ all: netlists logic
 # symbols beside it.
 netlists: $(NETLISTS)
 
+build/netlist/rf_core.spice: xschem/lna_core.sch xschem/lna_bias.sch xschem/tank_bank.sch \
+  xschem/lna_core.sym xschem/lna_bias.sym xschem/tank_bank.sym
+
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o build/netlist $<
 	@test -s $@
+
+# Drawn core
+# Magic writes rppd without EXTBlock, which the kit's decks need to see a
+# resistor, so the layer is added to the GDS afterwards.
+layout: build/gds/rf_core.gds
+
+build/gds/rf_core.gds: layout/rf_core.tcl layout/extblock.py
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl < /dev/null
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 # Search logic for d_cosim
 logic: build/logic/cal_search.vvp

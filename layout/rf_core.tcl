@@ -1,0 +1,748 @@
+# ------------------------------------------------------------------------------
+# rf_core.tcl - Magic layout of the LNA core, bias and bank
+# ------------------------------------------------------------------------------
+
+# ------------------------------------------------------------------------------
+# Sizes (um), as in the schematics
+# ------------------------------------------------------------------------------
+
+set finger_w      2.5     ;# M1, M2 and replica finger
+set finger_l      0.13
+set m1_fingers    78
+set m2_fingers    86
+set cdc_side      36.51   ;# DC block
+set cex_side      6.63
+set cout_side     14.28
+set ccas_side     63.25   ;# vcas decoupling in lna_core
+set r_w           0.5     ;# every rppd
+set r_gate_l      28.92   ;# vbias to gate
+set r_out_l       12.0    ;# rfout to vss
+set r_ref_l       19.19   ;# iref to vbias
+set r_top_l       3.62    ;# vdd to vcas
+set r_bottom_l    19.19   ;# vcas to vss
+set cbias_side    25.82   ;# vbias filter
+set cvcas_side    36.51   ;# vcas filter in lna_bias
+set unit_side     5.35    ;# bank unit
+set switch_w      5.0     ;# bank switch finger
+set switch_fingers 4
+set pull_w        0.15
+set pull_l        2.0
+set control_side  11.55   ;# one a unit, on its bit line
+
+# ------------------------------------------------------------------------------
+# Kit geometry (um)
+# ------------------------------------------------------------------------------
+# Offsets of the generators' own shapes from a device centre, and the rules
+# that set the spacing of what is added here.
+
+set pitch         0.51    ;# finger pitch at l = 0.13
+set mim_margin    0.6     ;# Metal5 plate beyond MIM
+set ring_width    0.3
+set tm1_width     2.0     ;# TopMetal1 is 1.64 at least, wide and far apart
+set tm1_space     1.7
+set gap           1.0     ;# between blocks
+
+set out_gds build/gds/rf_core.gds
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [on_grid [expr {min($x1, $x2)}]]
+    set xb [on_grid [expr {max($x1, $x2)}]]
+    set ya [on_grid [expr {min($y1, $y2)}]]
+    set yb [on_grid [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+    if {[string match metal* $layer]} {
+        lappend ::drawn [list $layer $xa $ya $xb $yb]
+    }
+}
+
+# Metals lo to hi over the box, with vias between them. TopVia1 needs
+# 0.42 um of TopMetal1 around it, so it is drawn well inside the box.
+proc stack {lo hi x1 y1 x2 y2} {
+    for {set level $lo} {$level <= $hi} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $lo} {$level < $hi} {incr level} {
+        set inset [expr {$level == 5 ? 0.36 : 0.06}]
+        rect via$level [expr {min($x1,$x2) + $inset}] [expr {min($y1,$y2) + $inset}] \
+            [expr {max($x1,$x2) - $inset}] [expr {max($y1,$y2) - $inset}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    set xa [on_grid [expr {min($x1, $x2)}]]
+    set xb [on_grid [expr {max($x1, $x2)}]]
+    set ya [on_grid [expr {min($y1, $y2)}]]
+    set yb [on_grid [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    label $name c $layer
+    port make
+}
+
+# A kit device with its own origin at x, y
+proc place {generator x y args} {
+    set cell [magic::gencell_makecell sg13g2::$generator {*}$args]
+    load rf_core
+    box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    getcell $cell child 0 0
+    return $cell
+}
+
+# ------------------------------------------------------------------------------
+# Multi-finger MOS geometry (device centre cx, cy)
+# ------------------------------------------------------------------------------
+# Column j (0 to nf) is a drain when even and a source when odd. Each column
+# carries a Metal2 stub, each gate a Metal2 pad above and below.
+
+proc column_x {cx nf j} {
+    global pitch
+    return [expr {$cx + ($j - $nf / 2.0) * $pitch}]
+}
+
+proc gate_x {cx nf k} {
+    global pitch
+    return [expr {$cx + ($k - ($nf - 1) / 2.0) * $pitch}]
+}
+
+# Outer half-width of the guard ring
+proc ring_half {nf} {
+    global pitch
+    return [expr {$nf * $pitch / 2.0 + 0.66}]
+}
+
+# Via2 from chosen columns' stubs to a Metal3 strap from y1 to y2
+proc strap_columns {cx nf w cy parity y1 y2} {
+    set stub [expr {$w / 2.0 - 0.135}]
+    for {set j $parity} {$j <= $nf} {incr j 2} {
+        set x [column_x $cx $nf $j]
+        rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    }
+}
+
+# Metal2 buses over the gate pads above and below, joined at one end
+proc gate_buses {cx nf w cy side} {
+    global pitch
+    set top1 [expr {$cy + $w / 2.0 + 0.075}]
+    set top2 [expr {$cy + $w / 2.0 + 0.365}]
+    set first [expr {[gate_x $cx $nf 0] - 0.1}]
+    set last  [expr {[gate_x $cx $nf [expr {$nf - 1}]] + 0.1}]
+    if {$side eq "left"} {
+        set x1 [expr {[column_x $cx $nf 0] - 0.61}]
+        set x2 [expr {$x1 + 0.3}]
+        set first $x1
+    } else {
+        set x2 [expr {[column_x $cx $nf $nf] + 0.61}]
+        set x1 [expr {$x2 - 0.3}]
+        set last $x2
+    }
+    rect metal2 $first $top1 $last $top2
+    rect metal2 $first [expr {2 * $cy - $top1}] $last [expr {2 * $cy - $top2}]
+    rect metal2 $x1 [expr {2 * $cy - $top2}] $x2 $top2
+    return [list $x1 $x2]
+}
+
+# Metal1 pad from a ring's 0.16 um bar outward, with a via1 to Metal2
+proc ring_via {x y direction} {
+    set sign [expr {$direction eq "up" ? 1 : -1}]
+    set y1 [expr {$y - $sign * 0.08}]
+    set y2 [expr {$y + $sign * 0.52}]
+    rect metal1 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    rect metal2 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    rect via1 [expr {$x - 0.15}] [expr {$y + $sign * 0.07}] [expr {$x + 0.15}] [expr {$y + $sign * 0.42}]
+}
+
+# Metal1 link along guard ring bars that share one edge
+proc ring_link {x1 y1 x2 y2} {
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Metal2 riser up to a channel line, with a via stack onto it
+proc riser {x y net {half 0.18}} {
+    global line line_w
+    rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$line($net) + $line_w}]
+    stack 2 4 [expr {$x - 0.25}] $line($net) [expr {$x + 0.25}] [expr {$line($net) + $line_w}]
+}
+
+# TopMetal1 drop from a top plate to a channel line
+proc top_drop {x y net} {
+    global line line_w tm1_width
+    set lc [expr {$line($net) + $line_w / 2}]
+    set half [expr {$tm1_width / 2}]
+    rect metal6 [expr {$x - $half}] $lc [expr {$x + $half}] $y
+    stack 4 6 [expr {$x - $half}] [expr {$lc - $half}] [expr {$x + $half}] [expr {$lc + $half}]
+}
+
+# ------------------------------------------------------------------------------
+# Records for the kit-rule margins
+# ------------------------------------------------------------------------------
+# N+ areas outside a well and substrate ties, from the placement. Every drawn
+# wire is kept by rect, and the MOS stubs and gate pads are added here.
+
+set drawn {}
+set diffs {}
+set ties  {}
+
+proc nmos_area {cx cy nf w} {
+    global pitch
+    set first [column_x $cx $nf 0]
+    set last  [column_x $cx $nf $nf]
+    lappend ::diffs [list [expr {$first - 0.15}] [expr {$cy - $w / 2}] [expr {$last + 0.15}] [expr {$cy + $w / 2}]]
+    set xo [ring_half $nf]
+    set xi [expr {$xo - 0.3}]
+    set yo [expr {$w / 2 + 0.74}]
+    set yi [expr {$yo - 0.3}]
+    foreach bar [list [list -$xo -$yo $xo -$yi] [list -$xo $yi $xo $yo] \
+                     [list -$xo -$yo -$xi $yo] [list $xi -$yo $xo $yo]] {
+        lassign $bar x1 y1 x2 y2
+        lappend ::ties [list [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x2}] [expr {$cy + $y2}]]
+    }
+    set stub [expr {$w / 2 - 0.135}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [column_x $cx $nf $j]
+        lappend ::drawn [list metal2 [expr {$x - 0.1}] [expr {$cy - $stub}] [expr {$x + 0.1}] [expr {$cy + $stub}]]
+    }
+}
+
+proc resistor_area {cx cy length} {
+    set yo [expr {$length / 2 + 1.14}]
+    set yi [expr {$yo - 0.3}]
+    foreach bar [list [list -0.96 -$yo 0.96 -$yi] [list -0.96 $yi 0.96 $yo] \
+                     [list -0.96 -$yo -0.66 $yo] [list 0.66 -$yo 0.96 $yo]] {
+        lassign $bar x1 y1 x2 y2
+        lappend ::ties [list [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x2}] [expr {$cy + $y2}]]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+drc off
+units microns
+cellname rename (UNNAMED) rf_core
+load rf_core
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+# The amplifier runs along the bottom edge, with the DC block at the rfin pin
+# on the left, the bias block above M1 and the bank to the right of M2. The
+# filter capacitors stand in a row on top, over a channel of Metal4 lines.
+
+set w         $finger_w
+set ring_y    [expr {$w / 2.0 + 0.74}]
+set stub_y    [expr {$w / 2.0 - 0.135}]
+set pad_hi    [expr {$w / 2.0 + 0.365}]
+set dc_plate  [expr {$cdc_side + 2 * $mim_margin}]
+set ex_plate  [expr {$cex_side + 2 * $mim_margin}]
+set out_plate [expr {$cout_side + 2 * $mim_margin}]
+set core_y    [expr {max($ring_y + 3.0, $ex_plate / 2.0 + 1.0)}]
+
+set upper1  [expr {$core_y + 0.2}]
+set upper2  [expr {$core_y + $stub_y}]
+set lower1  [expr {$core_y - $stub_y}]
+set lower2  [expr {$core_y - 0.2}]
+
+# ------------------------------------------------------------------------------
+# DC block and Cex
+# ------------------------------------------------------------------------------
+# Cdc's bottom plate faces the rfin pin, so its plate capacitance loads the
+# pad and not the gate.
+
+set dc_x1 1.0
+set dc_y1 1.0
+set dc_x2 [expr {$dc_x1 + $dc_plate}]
+set dc_y2 [expr {$dc_y1 + $dc_plate}]
+place cap_cmim [expr {($dc_x1 + $dc_x2) / 2}] [expr {($dc_y1 + $dc_y2) / 2}] \
+    w $cdc_side l $cdc_side
+pin rfin metal5 0 [expr {$dc_y1 + 2.0}] [expr {$dc_x1 + 0.3}] [expr {$dc_y1 + 6.0}]
+
+set ex_x1 [expr {$dc_x2 + $gap}]
+set ex_x2 [expr {$ex_x1 + $ex_plate}]
+place cap_cmim [expr {($ex_x1 + $ex_x2) / 2}] $core_y w $cex_side l $cex_side
+
+# Cex bottom plate to the src strap
+stack 3 5 $ex_x2 $lower1 [expr {$ex_x2 + 0.8}] $lower2
+
+# Gate node: top plates of Cdc and Cex to M1's gate bus
+set gate_x1 [expr {$ex_x2 + 1.1}]
+set gate_x2 [expr {$gate_x1 + $tm1_width}]
+set gate_y1 [expr {$core_y + 0.5}]
+set gate_y2 [expr {$gate_y1 + $tm1_width}]
+stack 2 6 $gate_x1 $gate_y1 $gate_x2 $gate_y2
+rect metal6 [expr {($dc_x1 + $dc_x2) / 2}] $gate_y1 $gate_x2 $gate_y2
+
+# ------------------------------------------------------------------------------
+# M1 and M2
+# ------------------------------------------------------------------------------
+# Both arrays share the guard ring bar between them. M1's gate is fed from
+# the left and its drain strap runs right into M2's sources. Straps are
+# Metal3 over the columns' Metal2 stubs, d1 above the centre line and src and
+# drain below it.
+
+set m1_x [expr {$gate_x2 + $gap + [ring_half $m1_fingers]}]
+set m2_x [expr {$m1_x + [ring_half $m1_fingers] + [ring_half $m2_fingers] - $ring_width}]
+place sg13_lv_nmos $m1_x $core_y w $w l $finger_l nf $m1_fingers guard 1 conn_gates 1
+place sg13_lv_nmos $m2_x $core_y w $w l $finger_l nf $m2_fingers guard 1 conn_gates 1
+nmos_area $m1_x $core_y $m1_fingers $w
+nmos_area $m2_x $core_y $m2_fingers $w
+
+set via_up1 [expr {$core_y + 0.45}]
+set via_up2 [expr {$core_y + 0.85}]
+set via_lo1 [expr {$core_y - 0.85}]
+set via_lo2 [expr {$core_y - 0.45}]
+set m1_first [column_x $m1_x $m1_fingers 0]
+set m1_last  [column_x $m1_x $m1_fingers $m1_fingers]
+set m2_first [column_x $m2_x $m2_fingers 0]
+set m2_last  [column_x $m2_x $m2_fingers $m2_fingers]
+
+rect metal3 [expr {$m1_first - 0.1}] $upper1 [expr {$m2_last - $pitch + 0.1}] $upper2
+strap_columns $m1_x $m1_fingers $w $core_y 0 $via_up1 $via_up2
+strap_columns $m2_x $m2_fingers $w $core_y 1 $via_up1 $via_up2
+
+rect metal3 $ex_x2 $lower1 [expr {$m1_last - $pitch + 0.1}] $lower2
+strap_columns $m1_x $m1_fingers $w $core_y 1 $via_lo1 $via_lo2
+
+set m1_gate [gate_buses $m1_x $m1_fingers $w $core_y left]
+set m2_gate [gate_buses $m2_x $m2_fingers $w $core_y right]
+rect metal2 [expr {$gate_x1 + 0.5}] $gate_y1 [lindex $m1_gate 1] [expr {$gate_y1 + 1.0}]
+
+# src: Metal4 over the strap, widened down to the pin
+set src_x1 [expr {$m1_first + $pitch - 0.1}]
+set src_x2 [expr {$m1_last - $pitch + 0.1}]
+rect metal4 $src_x1 $lower1 $src_x2 $lower2
+rect via3 [expr {$src_x1 + 0.06}] [expr {$lower1 + 0.06}] [expr {$src_x2 - 0.06}] [expr {$lower2 - 0.06}]
+rect metal4 [expr {$m1_x - 4.0}] 0 [expr {$m1_x + 4.0}] $lower2
+pin src metal4 [expr {$m1_x - 4.0}] 0 [expr {$m1_x + 4.0}] 0.5
+
+# ------------------------------------------------------------------------------
+# Gate resistor
+# ------------------------------------------------------------------------------
+
+set rg_x [expr {($gate_x1 + $gate_x2) / 2}]
+set rg_y [expr {$gate_y2 + $gap + $r_gate_l / 2 + 1.14}]
+place rppd $rg_x $rg_y w $r_w l $r_gate_l bar 0
+set rg_bottom [expr {$rg_y - $r_gate_l / 2 - 0.425}]
+set rg_top    [expr {$rg_y + $r_gate_l / 2 + 0.425}]
+rect metal2 [expr {$rg_x - 0.18}] $gate_y2 [expr {$rg_x + 0.18}] $rg_bottom
+set core_top [expr {max($dc_y2, $rg_y + $r_gate_l / 2 + 1.45)}]
+
+# ------------------------------------------------------------------------------
+# Bias block above M1
+# ------------------------------------------------------------------------------
+# The replica is one finger of M1's size and orientation between two dummy
+# fingers, each device in its own ring with the bars shared. Every ring
+# bottom sits on one tie bar, which joins M1's ring through Metal1 links.
+
+set bias_x0 [expr {$m1_x - [ring_half $m1_fingers] + 1.0}]
+set bias_y0 [expr {$core_y + $ring_y + $gap}]
+set rep_step [expr {2 * [ring_half 1] - $ring_width}]
+set rep_y [expr {$bias_y0 + $ring_y}]
+for {set i 0} {$i < 3} {incr i} {
+    set x [expr {$bias_x0 + [ring_half 1] + $i * $rep_step}]
+    place sg13_lv_nmos $x $rep_y w $w l $finger_l nf 1 guard 1
+    nmos_area $x $rep_y 1 $w
+    set drain  [expr {$x - $pitch / 2}]
+    set source [expr {$x + $pitch / 2}]
+    set bar [expr {[ring_half 1] - 0.15}]
+    rect metal1 $source [expr {$rep_y - 0.5}] [expr {$x + $bar + 0.08}] [expr {$rep_y + 0.5}]
+    rect metal2 [expr {$x - 0.1}] [expr {$rep_y + $w / 2 + 0.075}] [expr {$x + 0.1}] [expr {$rep_y + $w / 2 + 0.8}]
+    rect metal2 [expr {$x - 0.1}] [expr {$rep_y - $w / 2 - 0.075}] [expr {$x + 0.1}] [expr {$rep_y - $w / 2 - 0.8}]
+    if {$i == 1} {
+        set rep_x $x
+        continue
+    }
+    # Dummy: drain, source and gate on the ring
+    rect metal1 [expr {$x - $bar - 0.08}] [expr {$rep_y - 0.5}] $drain [expr {$rep_y + 0.5}]
+    rect metal1 [expr {$x - 0.1}] [expr {$rep_y + $w / 2 + 0.3}] [expr {$x + 0.1}] [expr {$rep_y + $w / 2 + 0.55}]
+}
+
+# Replica drain and gate to iref on Metal3
+set rep_drain [expr {$rep_x - $pitch / 2}]
+rect via2 [expr {$rep_drain - 0.1}] [expr {$rep_y + 0.55}] [expr {$rep_drain + 0.1}] [expr {$rep_y + 0.85}]
+rect via2 [expr {$rep_x - 0.1}] [expr {$rep_y + $w / 2 + 0.085}] [expr {$rep_x + 0.1}] [expr {$rep_y + $w / 2 + 0.355}]
+set iref_x1 [expr {$rep_drain - 0.1}]
+set iref_x2 [expr {$rep_x + 0.1}]
+rect metal3 $iref_x1 [expr {$rep_y + 0.5}] $iref_x2 [expr {$rep_y + $pad_hi}]
+
+# Resistors, ring bottoms on the same line
+set res_x0 [expr {$bias_x0 + 2 * [ring_half 1] + 2 * $rep_step + $gap + 0.96}]
+set res_step 3.5
+set bias_top $bias_y0
+set index 0
+foreach {name length} [list ref $r_ref_l top $r_top_l bottom $r_bottom_l] {
+    set x [expr {$res_x0 + $index * $res_step}]
+    set y [expr {$bias_y0 + $length / 2 + 1.14}]
+    place rppd $x $y w $r_w l $length bar 0
+    resistor_area $x $y $length
+    set res($name,x) $x
+    set res($name,top) [expr {$y + $length / 2 + 0.24}]
+    set res($name,bottom) [expr {$y - $length / 2 - 0.24}]
+    set res($name,bar) [expr {$y + $length / 2 + 0.99}]
+    set bias_top [expr {max($bias_top, $y + $length / 2 + 1.45)}]
+    incr index
+}
+set res_x_end [expr {$res_x0 + 2 * $res_step + 0.96}]
+set vss_x [expr {$res_x_end + 1.0}]
+ring_link $bias_x0 [expr {$bias_y0 + 0.07}] [expr {$vss_x + 0.5}] [expr {$bias_y0 + 0.23}]
+foreach x [list [expr {$bias_x0 + 0.5}] [expr {$res_x_end - 0.5}]] {
+    rect metal1 [expr {$x - 0.25}] [expr {$core_y + $ring_y - 0.23}] [expr {$x + 0.25}] [expr {$bias_y0 + 0.23}]
+}
+
+# R_ref: iref at the top, vbias at the bottom
+set x $res(ref,x)
+rect metal2 $iref_x1 [expr {$res(ref,top) - 0.18}] [expr {$x + 0.18}] [expr {$res(ref,top) + 0.18}]
+rect via2 [expr {$iref_x1 + 0.03}] [expr {$res(ref,top) - 0.12}] [expr {$iref_x2 - 0.03}] [expr {$res(ref,top) + 0.12}]
+rect metal2 [expr {$x - 0.18}] [expr {$res(ref,bottom) - 0.18}] [expr {$x + 0.93}] [expr {$res(ref,bottom) + 0.18}]
+
+# R_top: vdd at the top, vcas at the bottom
+set x $res(top,x)
+rect metal2 [expr {$x - 0.18}] [expr {$res(top,bottom) - 0.18}] [expr {$x + 0.93}] [expr {$res(top,bottom) + 0.18}]
+
+# R_bottom: vss at the bottom, vcas at the top
+set x $res(bottom,x)
+rect metal2 [expr {$x - 0.18}] [expr {$res(bottom,bottom) + 0.1}] [expr {$x + 0.18}] [expr {$bias_y0 + 0.1}]
+ring_via $x [expr {$bias_y0 + 0.15}] down
+
+set core_top [expr {max($core_top, $bias_top)}]
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+# Metal4 lines between the amplifier and the capacitor row. Risers from
+# below are Metal2, drops from above are Metal5 and TopMetal1.
+
+set ch_y0  [expr {$core_top + $gap}]
+set line_w 0.8
+set line_step 3.7
+set lines {vss iref vbias vcas vdd}
+set tank_x1 [expr {$m2_x + [ring_half $m2_fingers] + $gap}]
+set tank_x2 [expr {$tank_x1 + $tm1_width}]
+set vdd_link [expr {$tank_x2 + 0.5}]
+set index 0
+foreach net $lines {
+    set y1 [expr {$ch_y0 + $index * $line_step}]
+    set line($net) $y1
+    set x2 [expr {$net eq "vdd" ? $vdd_link + 0.3 : [lindex $m2_gate 1]}]
+    if {$net in {vss iref vdd}} {
+        rect metal4 0 $y1 $x2 [expr {$y1 + $line_w}]
+        pin $net metal4 0 $y1 0.5 [expr {$y1 + $line_w}]
+    } else {
+        rect metal4 1.0 $y1 $x2 [expr {$y1 + $line_w}]
+    }
+    incr index
+}
+set ch_top [expr {$ch_y0 + ($index - 1) * $line_step + $line_w}]
+
+# Risers
+riser $rg_x $rg_top vbias
+riser [expr {$res(ref,x) + 0.75}] $res(ref,bottom) vbias
+riser [expr {$res(top,x) + 0.75}] $res(top,bottom) vcas
+riser $res(top,x) $res(top,top) vdd
+riser $res(bottom,x) $res(bottom,top) vcas
+riser [expr {([lindex $m2_gate 0] + [lindex $m2_gate 1]) / 2}] [expr {$core_y + $pad_hi}] vcas
+rect metal3 $iref_x1 [expr {$rep_y + 0.5}] $iref_x2 [expr {$line(iref) + $line_w}]
+rect via3 $iref_x1 [expr {$line(iref) + 0.06}] $iref_x2 [expr {$line(iref) + $line_w - 0.06}]
+ring_via $vss_x [expr {$bias_y0 + 0.15}] up
+riser $vss_x [expr {$bias_y0 + 0.15}] vss
+
+# ------------------------------------------------------------------------------
+# Filter capacitors
+# ------------------------------------------------------------------------------
+
+set top_y0 [expr {$ch_top + 1.5}]
+set x 1.0
+foreach {side net} [list $ccas_side vcas $cvcas_side vcas $cbias_side vbias] {
+    set plate [expr {$side + 2 * $mim_margin}]
+    set cx [expr {$x + $plate / 2}]
+    place cap_cmim $cx [expr {$top_y0 + $plate / 2}] w $side l $side
+    top_drop $cx [expr {$top_y0 + $mim_margin + 1.2}] $net
+    rect metal5 [expr {$cx + 3.0}] $line(vss) [expr {$cx + 4.0}] [expr {$top_y0 + 0.1}]
+    rect via4 [expr {$cx + 3.06}] [expr {$line(vss) + 0.06}] [expr {$cx + 3.94}] [expr {$line(vss) + $line_w - 0.06}]
+    set x [expr {$x + $plate + 2.0}]
+}
+set top_x2 $x
+set top_y2 [expr {$top_y0 + $ccas_side + 2 * $mim_margin}]
+
+# ------------------------------------------------------------------------------
+# Tank bank
+# ------------------------------------------------------------------------------
+# Nine columns, a dummy at each end, the bits placed symmetrically. From the
+# bottom: pull-up, switch, unit capacitor. The TopMetal1 tank bus runs under
+# the pull-ups and every unit reaches it through an equal stub. The bit lines
+# lie above the units between two rows of their filter capacitors.
+
+set bits       {dummy 2 1 2 0 2 1 2 dummy}
+set unit_plate [expr {$unit_side + 2 * $mim_margin}]
+set ctrl_plate [expr {$control_side + 2 * $mim_margin}]
+set sw_ring_y  [expr {$switch_w / 2.0 + 0.74}]
+set sw_stub    [expr {$switch_w / 2.0 - 0.135}]
+set sw_pad     [expr {$switch_w / 2.0 + 0.365}]
+set bank_step  [expr {max($unit_plate, 2 * [ring_half $switch_fingers] + 0.6, 4.4) + $gap}]
+set bank_x1    [expr {$vdd_link + 1.5}]
+set bank_x2    [expr {$bank_x1 + 9 * $bank_step}]
+set tank_y1    0.5
+set tank_y2    [expr {$tank_y1 + 3.0}]
+set pull_y     [expr {1.0 + 1.135}]
+set sw_y       [expr {$pull_y + 1.135 + $gap + $sw_ring_y}]
+set unit_y1    [expr {$sw_y + $sw_ring_y + $gap}]
+set unit_y     [expr {$unit_y1 + $unit_plate / 2}]
+set ladder_y   [expr {$sw_y - $sw_ring_y}]
+set trunk_y1   [expr {$pull_y + 0.69}]
+set trunk_y2   [expr {$pull_y + 1.09}]
+
+# Bit lines, between two rows of filter capacitors
+set ctrl_y1   [expr {$unit_y1 + $unit_plate + $gap}]
+set bline_y0  [expr {$ctrl_y1 + $ctrl_plate + $gap + 0.6}]
+set ctrl_y2   [expr {$bline_y0 + 2 * $line_step + $line_w + 1.6}]
+set index 0
+foreach net {b0 b1 b2} {
+    set bit_y($net) [expr {$bline_y0 + $index * $line_step + $line_w}]
+    incr index
+}
+
+# Drain strap to the tank bus
+rect metal3 [expr {$m2_first - 0.1}] $lower1 $tank_x2 $lower2
+strap_columns $m2_x $m2_fingers $w $core_y 0 $via_lo1 $via_lo2
+stack 3 6 $tank_x1 [expr {$lower2 - $tm1_width}] $tank_x2 $lower2
+
+# vdd from the channel down to the pull-ups
+rect metal2 $vdd_link $trunk_y1 [expr {$vdd_link + 0.3}] [expr {$line(vdd) + $line_w}]
+stack 2 4 [expr {$vdd_link - 0.1}] $line(vdd) [expr {$vdd_link + 0.4}] [expr {$line(vdd) + $line_w}]
+rect metal2 $vdd_link $trunk_y1 [expr {$bank_x2 - $bank_step + 2.0}] $trunk_y2
+
+# Substrate ladder along the switch rings' bottom bars, from M2's ring
+set ladder_x1 [expr {$m2_x + [ring_half $m2_fingers] - $ring_width}]
+
+set index 0
+foreach bit $bits {
+    set x [expr {$bank_x1 + ($index + 0.5) * $bank_step}]
+    place cap_cmim $x $unit_y w $unit_side l $unit_side
+    incr index
+    if {$bit eq "dummy"} {
+        # Both plates on vss, tied down to the ladder
+        stack 5 6 [expr {$x - 1.0}] [expr {$unit_y1 - 2.0}] [expr {$x + 1.0}] [expr {$unit_y1 + 0.1}]
+        rect metal6 [expr {$x - 1.0}] [expr {$unit_y1 - 2.0}] [expr {$x + 1.0}] [expr {$unit_y1 + $mim_margin + 1.2}]
+        stack 1 5 [expr {$x - 0.4}] [expr {$unit_y1 - 1.6}] [expr {$x + 0.4}] [expr {$unit_y1 - 0.8}]
+        rect metal1 [expr {$x - 0.4}] $ladder_y [expr {$x + 0.4}] [expr {$unit_y1 - 0.8}]
+        continue
+    }
+    set net b$bit
+
+    # Unit top plate to the tank bus
+    rect metal6 [expr {$x - $tm1_width / 2}] $tank_y1 [expr {$x + $tm1_width / 2}] [expr {$unit_y1 + $mim_margin + 1.2}]
+
+    # Switch: x node above the centre line, vss below
+    place sg13_lv_nmos $x $sw_y w $switch_w l $finger_l nf $switch_fingers guard 1 conn_gates 1
+    nmos_area $x $sw_y $switch_fingers $switch_w
+    set first [column_x $x $switch_fingers 0]
+    set last  [column_x $x $switch_fingers $switch_fingers]
+    rect metal3 [expr {$first - 0.1}] [expr {$sw_y + 0.2}] [expr {$last + 0.1}] [expr {$sw_y + $sw_stub}]
+    strap_columns $x $switch_fingers $switch_w $sw_y 0 [expr {$sw_y + 0.5}] [expr {$sw_y + 0.9}]
+    rect metal3 [expr {$x - 1.95}] [expr {$sw_y - $sw_stub}] [expr {$last - $pitch + 0.1}] [expr {$sw_y - 0.2}]
+    strap_columns $x $switch_fingers $switch_w $sw_y 1 [expr {$sw_y - 0.9}] [expr {$sw_y - 0.5}]
+    stack 1 3 [expr {$x - 1.95}] [expr {$sw_y - 0.9}] [expr {$x - 1.45}] [expr {$sw_y - 0.4}]
+    set gate [gate_buses $x $switch_fingers $switch_w $sw_y right]
+
+    # x node: unit bottom plate, switch drain strap and pull-up drain on Metal4
+    rect metal5 [expr {$x - 0.4}] [expr {$unit_y1 - 0.8}] [expr {$x + 0.4}] $unit_y1
+    rect via4 [expr {$x - 0.3}] [expr {$unit_y1 - 0.7}] [expr {$x + 0.3}] [expr {$unit_y1 - 0.1}]
+    rect metal4 [expr {$x - 0.2}] [expr {$pull_y - 0.2}] [expr {$x + 0.2}] [expr {$unit_y1 - 0.1}]
+    rect via3 [expr {$x - 0.12}] [expr {$sw_y + 0.3}] [expr {$x + 0.12}] [expr {$sw_y + $sw_stub - 0.1}]
+
+    # Pull-up
+    place sg13_lv_pmos $x $pull_y w $pull_w l $pull_l nf 1 guard 1 polycov 50 viagate 0
+    rect metal1 [expr {$x - 1.45}] [expr {$pull_y - 0.12}] [expr {$x - 1.07}] [expr {$pull_y + 0.12}]
+    rect metal1 [expr {$x + 1.07}] [expr {$pull_y - 0.12}] [expr {$x + 1.45}] [expr {$pull_y + 0.12}]
+    rect metal2 [expr {$x - 1.5}] [expr {$pull_y - 0.2}] [expr {$x - 1.12}] [expr {$pull_y + 0.2}]
+    rect via2 [expr {$x - 1.42}] [expr {$pull_y - 0.1}] [expr {$x - 1.18}] [expr {$pull_y + 0.1}]
+    rect metal3 [expr {$x - 1.48}] [expr {$pull_y - 0.125}] [expr {$x + 0.2}] [expr {$pull_y + 0.125}]
+    rect via3 [expr {$x - 0.12}] [expr {$pull_y - 0.1}] [expr {$x + 0.12}] [expr {$pull_y + 0.1}]
+    rect metal2 [expr {$x + 1.12}] $pull_y [expr {$x + 1.32}] $trunk_y2
+    rect metal1 [expr {$x + 1.05}] [expr {$pull_y + 0.595}] [expr {$x + 1.45}] $trunk_y2
+    rect via1 [expr {$x + 1.1}] [expr {$pull_y + 0.7}] [expr {$x + 1.4}] [expr {$trunk_y2 - 0.05}]
+
+    # Bit line down to the switch gate and the pull-up gate
+    set bx1 [expr {[lindex $gate 0] + 0.03}]
+    set bx2 [expr {[lindex $gate 1] + 0.03}]
+    rect via2 [expr {$bx1 + 0.05}] [expr {$sw_y - 0.3}] [expr {$bx2 - 0.05}] [expr {$sw_y + 0.3}]
+    rect metal3 $bx1 [expr {$pull_y + 0.45}] $bx2 $bit_y($net)
+    rect via3 [expr {$bx1 + 0.05}] [expr {$bit_y($net) - $line_w + 0.06}] [expr {$bx2 - 0.05}] [expr {$bit_y($net) - 0.06}]
+    rect metal3 [expr {$x + 0.45}] [expr {$pull_y + 0.45}] $bx2 [expr {$pull_y + 0.85}]
+    rect metal3 [expr {$x + 0.45}] [expr {$pull_y + 0.16}] [expr {$x + 0.85}] [expr {$pull_y + 0.85}]
+    rect metal1 [expr {$x + 0.3}] [expr {$pull_y + 0.2}] [expr {$x + 0.8}] [expr {$pull_y + 0.41}]
+    rect metal2 [expr {$x - 0.4}] [expr {$pull_y + 0.2}] [expr {$x + 0.85}] [expr {$pull_y + 0.41}]
+    rect via1 [expr {$x + 0.35}] [expr {$pull_y + 0.205}] [expr {$x + 0.75}] [expr {$pull_y + 0.405}]
+    rect via2 [expr {$x + 0.5}] [expr {$pull_y + 0.205}] [expr {$x + 0.8}] [expr {$pull_y + 0.405}]
+}
+
+# Filter capacitors of the bit lines, plates joined on vss. Their top plates
+# need TopMetal1's 1.64 um space, so the plates do not quite abut.
+set ctrl_step [expr {$ctrl_plate + 0.5}]
+foreach y [list $ctrl_y1 $ctrl_y2] count {4 3} {
+    rect metal5 $bank_x1 $y [expr {$bank_x1 + $count * $ctrl_step}] [expr {$y + $ctrl_plate}]
+}
+set index 0
+foreach {row net} {0 b0 0 b1 0 b1 0 b2 1 b2 1 b2 1 b2} {
+    if {$index == 4} {set index 0}
+    set cx [expr {$bank_x1 + ($index + 0.5) * $ctrl_step}]
+    set lc [expr {$bit_y($net) - $line_w / 2}]
+    if {$row == 0} {
+        set cy [expr {$ctrl_y1 + $ctrl_plate / 2}]
+        set y_plate [expr {$cy + $control_side / 2 - 1.0}]
+    } else {
+        set cy [expr {$ctrl_y2 + $ctrl_plate / 2}]
+        set y_plate [expr {$cy - $control_side / 2 + 1.0}]
+    }
+    place cap_cmim $cx $cy w $control_side l $control_side
+    rect metal6 [expr {$cx - $tm1_width / 2}] $y_plate [expr {$cx + $tm1_width / 2}] $lc
+    stack 4 6 [expr {$cx - $tm1_width / 2}] [expr {$lc - $tm1_width / 2}] [expr {$cx + $tm1_width / 2}] [expr {$lc + $tm1_width / 2}]
+    incr index
+}
+set x [expr {$bank_x1 + 0.5}]
+rect metal5 $x [expr {$ctrl_y1 + $ctrl_plate - 0.1}] [expr {$x + 1.0}] [expr {$ctrl_y2 + 0.1}]
+set x [expr {$bank_x1 + 0.5 * $bank_step}]
+rect metal5 [expr {$x - 0.5}] [expr {$unit_y1 + $unit_plate - 0.1}] [expr {$x + 0.5}] [expr {$ctrl_y1 + 0.1}]
+
+# ------------------------------------------------------------------------------
+# Output match and its DC path
+# ------------------------------------------------------------------------------
+
+set rout_x [expr {$bank_x2 + $gap + 0.96}]
+set rout_y [expr {$ladder_y + $r_out_l / 2 + 1.14}]
+place rppd $rout_x $rout_y w $r_w l $r_out_l bar 0
+resistor_area $rout_x $rout_y $r_out_l
+ring_link $ladder_x1 [expr {$ladder_y + 0.07}] [expr {$rout_x + 0.96}] [expr {$ladder_y + 0.23}]
+set rout_top    [expr {$rout_y + $r_out_l / 2 + 0.24}]
+set rout_bottom [expr {$rout_y - $r_out_l / 2 - 0.24}]
+rect metal2 [expr {$rout_x - 0.18}] [expr {$ladder_y + 0.1}] [expr {$rout_x + 0.18}] $rout_bottom
+ring_via $rout_x [expr {$ladder_y + 0.15}] down
+
+set cout_x1 [expr {$rout_x + 0.96 + 2.5}]
+set cout_y1 [expr {$tank_y2 + $gap}]
+set cout_x2 [expr {$cout_x1 + $out_plate}]
+set cout_cx [expr {($cout_x1 + $cout_x2) / 2}]
+set cout_cy [expr {$cout_y1 + $out_plate / 2}]
+place cap_cmim $cout_cx $cout_cy w $cout_side l $cout_side
+rect metal6 [expr {$cout_cx - $tm1_width / 2}] $tank_y1 [expr {$cout_cx + $tm1_width / 2}] [expr {$cout_y1 + $mim_margin + 1.2}]
+rect metal2 [expr {$rout_x - 0.18}] [expr {$rout_top - 0.18}] [expr {$rout_x + 1.6}] [expr {$rout_top + 0.18}]
+stack 2 5 [expr {$rout_x + 1.0}] [expr {$rout_top - 0.3}] [expr {$rout_x + 1.6}] [expr {$rout_top + 0.3}]
+rect metal5 [expr {$rout_x + 1.0}] [expr {$rout_top - 0.3}] [expr {$cout_x1 + 0.1}] [expr {$rout_top + 0.3}]
+
+# ------------------------------------------------------------------------------
+# Pins on the right edge
+# ------------------------------------------------------------------------------
+
+set x_right [expr {$cout_x2 + 0.5}]
+rect metal6 $tank_x1 $tank_y1 $x_right $tank_y2
+pin drain metal6 [expr {$x_right - 0.5}] $tank_y1 $x_right $tank_y2
+pin rfout metal5 [expr {$cout_x2 - 0.1}] [expr {$cout_cy - 1.0}] $x_right [expr {$cout_cy + 1.0}]
+foreach net {b0 b1 b2} {
+    rect metal4 [expr {$bank_x1 - 0.5}] [expr {$bit_y($net) - $line_w}] $x_right $bit_y($net)
+    pin $net metal4 [expr {$x_right - 0.5}] [expr {$bit_y($net) - $line_w}] $x_right $bit_y($net)
+}
+
+# ------------------------------------------------------------------------------
+# Kit-rule margins
+# ------------------------------------------------------------------------------
+# LU.b: every N+ area outside a well within 20 um of a substrate tie. The
+# areas are sampled on a 0.25 um grid, edges included.
+
+proc rect_distance {x y box} {
+    lassign $box x1 y1 x2 y2
+    set dx [expr {max($x1 - $x, 0.0, $x - $x2)}]
+    set dy [expr {max($y1 - $y, 0.0, $y - $y2)}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+set lu_worst 0.0
+foreach area $diffs {
+    lassign $area x1 y1 x2 y2
+    set nx [expr {int(ceil(($x2 - $x1) / 0.25))}]
+    set ny [expr {int(ceil(($y2 - $y1) / 0.25))}]
+    for {set i 0} {$i <= $nx} {incr i} {
+        set x [expr {$x1 + ($x2 - $x1) * $i / $nx}]
+        for {set j 0} {$j <= $ny} {incr j} {
+            set y [expr {$y1 + ($y2 - $y1) * $j / $ny}]
+            set nearest 1e9
+            foreach tie $ties {
+                set nearest [expr {min($nearest, [rect_distance $x $y $tie])}]
+            }
+            set lu_worst [expr {max($lu_worst, $nearest)}]
+        }
+    }
+}
+if {[llength $diffs] == 0 || [llength $ties] == 0} {
+    error "no N+ area or substrate tie recorded"
+}
+puts "lu_b_max_distance_um = [format %.2f $lu_worst]"
+puts "lu_b_margin_um = [format %.2f [expr {20.0 - $lu_worst}]]"
+
+# Wide-metal space: the least space from a wide drawn line to another shape
+# on its layer over a parallel run above 1 um. Shapes that touch are one
+# polygon and are not compared.
+proc wide_rule {layer width run} {
+    switch $layer {
+        metal1 {return [expr {$width > 0.3 && $run > 1.0 ? 0.22 : 0}]}
+        metal7 {return [expr {$width > 5.0 && $run > 50.0 ? 5.0 : 0}]}
+        default {
+            if {$width > 10.0 && $run > 10.0} {return 0.6}
+            return [expr {$width > 0.39 && $run > 1.0 ? 0.24 : 0}]
+        }
+    }
+}
+
+foreach {layer name} {metal1 Metal1 metal2 Metal2 metal3 Metal3 metal4 Metal4 metal5 Metal5 metal7 TopMetal2} {
+    set shapes [lsearch -all -inline -index 0 $drawn $layer]
+    set least ""
+    set margin ""
+    set wide 0
+    foreach a $shapes {
+        lassign $a - ax1 ay1 ax2 ay2
+        set width [expr {min($ax2 - $ax1, $ay2 - $ay1)}]
+        if {[wide_rule $layer $width 1e9] == 0} continue
+        incr wide
+        foreach b $shapes {
+            lassign $b - bx1 by1 bx2 by2
+            set run_x [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+            set run_y [expr {min($ay2, $by2) - max($ay1, $by1)}]
+            if {$run_x >= 0 && $run_y >= 0} continue
+            if {$run_x > 1.0} {
+                set space [expr {max($by1 - $ay2, $ay1 - $by2)}]
+                set run $run_x
+            } elseif {$run_y > 1.0} {
+                set space [expr {max($bx1 - $ax2, $ax1 - $bx2)}]
+                set run $run_y
+            } else {
+                continue
+            }
+            set rule [wide_rule $layer $width $run]
+            if {$least eq "" || $space < $least} {set least $space}
+            if {$margin eq "" || $space - $rule < $margin} {set margin [expr {$space - $rule}]}
+        }
+    }
+    puts "wide_lines_$name = $wide"
+    if {$least ne ""} {
+        puts "wide_space_min_um_$name = [format %.3f $least]"
+        puts "wide_space_margin_um_$name = [format %.3f $margin]"
+    }
+}
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+puts "layout_width_um = [format %.2f [expr {[lindex [box values] 2] - [lindex [box values] 0]}]]"
+puts "layout_height_um = [format %.2f [expr {[lindex [box values] 3] - [lindex [box values] 1]}]]"
+file mkdir [file dirname $out_gds]
+gds write $out_gds
+quit -noprompt
