@@ -128,6 +128,24 @@ proc strap_columns {cx nf w cy parity y1 y2} {
     }
 }
 
+# Contacts on half the width, and each column's Metal2 stub on one half only:
+# drains and sources then face each other on Metal1 over half the width and
+# not at all on Metal2, which keeps the drain and gate wiring capacitance low.
+set half_cover 50
+
+proc half_columns {cx nf w cy parity half} {
+    global half_cover
+    set stub  [expr {$w / 2.0 - 0.135}]
+    set metal [expr {($w / 2.0 - 0.07) * $half_cover / 100.0}]
+    set sign  [expr {$half eq "up" ? 1 : -1}]
+    for {set j $parity} {$j <= $nf} {incr j 2} {
+        set x [column_x $cx $nf $j]
+        rect metal2 [expr {$x - 0.1}] [expr {$cy + $sign * 0.1}] [expr {$x + 0.1}] [expr {$cy + $sign * $stub}]
+        rect via1 [expr {$x - 0.1}] [expr {$cy + $sign * 0.1}] [expr {$x + 0.1}] [expr {$cy + $sign * ($metal - 0.05)}]
+        rect via2 [expr {$x - 0.1}] [expr {$cy + $sign * 0.5}] [expr {$x + 0.1}] [expr {$cy + $sign * 0.9}]
+    }
+}
+
 # Metal2 buses over the gate pads above and below, joined at one end
 proc gate_buses {cx nf w cy side} {
     global pitch
@@ -191,20 +209,21 @@ set drawn {}
 set diffs {}
 set ties  {}
 
-proc nmos_area {cx cy nf w} {
+proc nmos_area {cx cy nf w {yo ""} {stubs full}} {
     global pitch
     set first [column_x $cx $nf 0]
     set last  [column_x $cx $nf $nf]
     lappend ::diffs [list [expr {$first - 0.15}] [expr {$cy - $w / 2}] [expr {$last + 0.15}] [expr {$cy + $w / 2}]]
     set xo [ring_half $nf]
     set xi [expr {$xo - 0.3}]
-    set yo [expr {$w / 2 + 0.74}]
+    if {$yo eq ""} {set yo [expr {$w / 2 + 0.74}]}
     set yi [expr {$yo - 0.3}]
     foreach bar [list [list -$xo -$yo $xo -$yi] [list -$xo $yi $xo $yo] \
                      [list -$xo -$yo -$xi $yo] [list $xi -$yo $xo $yo]] {
         lassign $bar x1 y1 x2 y2
         lappend ::ties [list [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x2}] [expr {$cy + $y2}]]
     }
+    if {$stubs ne "full"} return
     set stub [expr {$w / 2 - 0.135}]
     for {set j 0} {$j <= $nf} {incr j} {
         set x [column_x $cx $nf $j]
@@ -238,8 +257,12 @@ load rf_core
 # on the left, the bias block above M1 and the bank to the right of M2. The
 # filter capacitors stand in a row on top, over a channel of Metal4 lines.
 
+# M1 and M2 keep their ring 1 um further out than the generator would, so
+# the gate's Metal1 bar does not run beside a vss bar 0.185 um away.
 set w         $finger_w
-set ring_y    [expr {$w / 2.0 + 0.74}]
+set ring_gap  1.0
+set ring_y    [expr {$w / 2.0 + 0.52 + $ring_gap}]
+set rep_ring_y [expr {$w / 2.0 + 0.74}]
 set stub_y    [expr {$w / 2.0 - 0.135}]
 set pad_hi    [expr {$w / 2.0 + 0.365}]
 set dc_plate  [expr {$cdc_side + 2 * $mim_margin}]
@@ -291,26 +314,23 @@ rect metal6 [expr {($dc_x1 + $dc_x2) / 2}] $gate_y1 $gate_x2 $gate_y2
 
 set m1_x [expr {$gate_x2 + $gap + [ring_half $m1_fingers]}]
 set m2_x [expr {$m1_x + [ring_half $m1_fingers] + [ring_half $m2_fingers] - $ring_width}]
-place sg13_lv_nmos $m1_x $core_y w $w l $finger_l nf $m1_fingers guard 1 conn_gates 1
-place sg13_lv_nmos $m2_x $core_y w $w l $finger_l nf $m2_fingers guard 1 conn_gates 1
-nmos_area $m1_x $core_y $m1_fingers $w
-nmos_area $m2_x $core_y $m2_fingers $w
+set split "viasrc 0 viadrn 0 diffcov $half_cover set_y_to_guard $ring_gap"
+place sg13_lv_nmos $m1_x $core_y w $w l $finger_l nf $m1_fingers guard 1 conn_gates 1 {*}$split
+place sg13_lv_nmos $m2_x $core_y w $w l $finger_l nf $m2_fingers guard 1 conn_gates 1 {*}$split
+nmos_area $m1_x $core_y $m1_fingers $w $ring_y split
+nmos_area $m2_x $core_y $m2_fingers $w $ring_y split
 
-set via_up1 [expr {$core_y + 0.45}]
-set via_up2 [expr {$core_y + 0.85}]
-set via_lo1 [expr {$core_y - 0.85}]
-set via_lo2 [expr {$core_y - 0.45}]
 set m1_first [column_x $m1_x $m1_fingers 0]
 set m1_last  [column_x $m1_x $m1_fingers $m1_fingers]
 set m2_first [column_x $m2_x $m2_fingers 0]
 set m2_last  [column_x $m2_x $m2_fingers $m2_fingers]
 
 rect metal3 [expr {$m1_first - 0.1}] $upper1 [expr {$m2_last - $pitch + 0.1}] $upper2
-strap_columns $m1_x $m1_fingers $w $core_y 0 $via_up1 $via_up2
-strap_columns $m2_x $m2_fingers $w $core_y 1 $via_up1 $via_up2
+half_columns $m1_x $m1_fingers $w $core_y 0 up
+half_columns $m2_x $m2_fingers $w $core_y 1 up
 
 rect metal3 $ex_x2 $lower1 [expr {$m1_last - $pitch + 0.1}] $lower2
-strap_columns $m1_x $m1_fingers $w $core_y 1 $via_lo1 $via_lo2
+half_columns $m1_x $m1_fingers $w $core_y 1 down
 
 set m1_gate [gate_buses $m1_x $m1_fingers $w $core_y left]
 set m2_gate [gate_buses $m2_x $m2_fingers $w $core_y right]
@@ -346,7 +366,7 @@ set core_top [expr {max($dc_y2, $rg_y + $r_gate_l / 2 + 1.45)}]
 set bias_x0 [expr {$m1_x - [ring_half $m1_fingers] + 1.0}]
 set bias_y0 [expr {$core_y + $ring_y + $gap}]
 set rep_step [expr {2 * [ring_half 1] - $ring_width}]
-set rep_y [expr {$bias_y0 + $ring_y}]
+set rep_y [expr {$bias_y0 + $rep_ring_y}]
 for {set i 0} {$i < 3} {incr i} {
     set x [expr {$bias_x0 + [ring_half 1] + $i * $rep_step}]
     place sg13_lv_nmos $x $rep_y w $w l $finger_l nf 1 guard 1
@@ -512,8 +532,8 @@ foreach net {b0 b1 b2} {
 
 # Drain strap to the tank bus
 rect metal3 [expr {$m2_first - 0.1}] $lower1 $tank_x2 $lower2
-strap_columns $m2_x $m2_fingers $w $core_y 0 $via_lo1 $via_lo2
-stack 3 6 $tank_x1 [expr {$lower2 - $tm1_width}] $tank_x2 $lower2
+half_columns $m2_x $m2_fingers $w $core_y 0 down
+stack 3 6 $tank_x1 $tank_y1 $tank_x2 $lower2
 
 # vdd from the channel down to the pull-ups
 rect metal2 $vdd_link $trunk_y1 [expr {$vdd_link + 0.3}] [expr {$line(vdd) + $line_w}]
