@@ -146,8 +146,9 @@ proc half_columns {cx nf w cy parity half} {
     }
 }
 
-# Metal2 buses over the gate pads above and below, joined at one end
-proc gate_buses {cx nf w cy side} {
+# Metal2 buses over the gate pads above and below, or over one row of them
+# (buses top or bottom), and a strap at one end that joins them
+proc gate_buses {cx nf w cy side {buses both}} {
     global pitch
     set top1 [expr {$cy + $w / 2.0 + 0.075}]
     set top2 [expr {$cy + $w / 2.0 + 0.365}]
@@ -162,9 +163,19 @@ proc gate_buses {cx nf w cy side} {
         set x1 [expr {$x2 - 0.3}]
         set last $x2
     }
-    rect metal2 $first $top1 $last $top2
-    rect metal2 $first [expr {2 * $cy - $top1}] $last [expr {2 * $cy - $top2}]
-    rect metal2 $x1 [expr {2 * $cy - $top2}] $x2 $top2
+    set low  [expr {2 * $cy - $top2}]
+    set high $top2
+    if {$buses ne "bottom"} {
+        rect metal2 $first $top1 $last $top2
+    } else {
+        set high [expr {$cy + 1.5}]
+    }
+    if {$buses ne "top"} {
+        rect metal2 $first [expr {2 * $cy - $top1}] $last [expr {2 * $cy - $top2}]
+    } else {
+        set low $top1
+    }
+    rect metal2 $x1 $low $x2 $high
     return [list $x1 $x2]
 }
 
@@ -209,7 +220,7 @@ set drawn {}
 set diffs {}
 set ties  {}
 
-proc nmos_area {cx cy nf w {yo ""} {stubs full}} {
+proc nmos_area {cx cy nf w {yo ""} {stubs full} {ring_cy ""}} {
     global pitch
     set first [column_x $cx $nf 0]
     set last  [column_x $cx $nf $nf]
@@ -218,10 +229,11 @@ proc nmos_area {cx cy nf w {yo ""} {stubs full}} {
     set xi [expr {$xo - 0.3}]
     if {$yo eq ""} {set yo [expr {$w / 2 + 0.74}]}
     set yi [expr {$yo - 0.3}]
+    if {$ring_cy eq ""} {set ring_cy $cy}
     foreach bar [list [list -$xo -$yo $xo -$yi] [list -$xo $yi $xo $yo] \
                      [list -$xo -$yo -$xi $yo] [list $xi -$yo $xo $yo]] {
         lassign $bar x1 y1 x2 y2
-        lappend ::ties [list [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x2}] [expr {$cy + $y2}]]
+        lappend ::ties [list [expr {$cx + $x1}] [expr {$ring_cy + $y1}] [expr {$cx + $x2}] [expr {$ring_cy + $y2}]]
     }
     if {$stubs ne "full"} return
     set stub [expr {$w / 2 - 0.135}]
@@ -261,7 +273,7 @@ load rf_core
 # the gate's Metal1 bar does not run beside a vss bar 0.185 um away.
 set w         $finger_w
 set ring_gap  1.0
-set ring_y    [expr {$w / 2.0 + 0.52 + $ring_gap}]
+set ring_y    [expr {$w / 2.0 + 0.425 + $ring_gap}]
 set rep_ring_y [expr {$w / 2.0 + 0.74}]
 set stub_y    [expr {$w / 2.0 - 0.135}]
 set pad_hi    [expr {$w / 2.0 + 0.365}]
@@ -270,10 +282,18 @@ set ex_plate  [expr {$cex_side + 2 * $mim_margin}]
 set out_plate [expr {$cout_side + 2 * $mim_margin}]
 set core_y    [expr {max($ring_y + 3.0, $ex_plate / 2.0 + 1.0)}]
 
+# With gate contacts on one side only, the generator centres its cell and so
+# shifts the fingers by half a poly contact: M1's up and M2's down.
+set shift     0.095
+set m1_cy     [expr {$core_y + $shift}]
+set m2_cy     [expr {$core_y - $shift}]
+
 set upper1  [expr {$core_y + 0.2}]
-set upper2  [expr {$core_y + $stub_y}]
-set lower1  [expr {$core_y - $stub_y}]
-set lower2  [expr {$core_y - 0.2}]
+set upper2  [expr {$core_y + $stub_y - $shift}]
+set lower1  [expr {$m1_cy - $stub_y}]
+set lower2  [expr {$m1_cy - 0.2}]
+set drain1  [expr {$m2_cy - $stub_y}]
+set drain2  [expr {$m2_cy - 0.2}]
 
 # ------------------------------------------------------------------------------
 # DC block and Cex
@@ -308,17 +328,19 @@ rect metal6 [expr {($dc_x1 + $dc_x2) / 2}] $gate_y1 $gate_x2 $gate_y2
 # M1 and M2
 # ------------------------------------------------------------------------------
 # Both arrays share the guard ring bar between them. M1's gate is fed from
-# the left and its drain strap runs right into M2's sources. Straps are
+# the left and its drain strap runs right into M2's sources. Each gate is
+# contacted on one side only, M1's on the src side and M2's on the d1 side,
+# which keeps the gates away from the nodes they would load. Straps are
 # Metal3 over the columns' Metal2 stubs, d1 above the centre line and src and
 # drain below it.
 
 set m1_x [expr {$gate_x2 + $gap + [ring_half $m1_fingers]}]
 set m2_x [expr {$m1_x + [ring_half $m1_fingers] + [ring_half $m2_fingers] - $ring_width}]
 set split "viasrc 0 viadrn 0 diffcov $half_cover set_y_to_guard $ring_gap"
-place sg13_lv_nmos $m1_x $core_y w $w l $finger_l nf $m1_fingers guard 1 conn_gates 1 {*}$split
-place sg13_lv_nmos $m2_x $core_y w $w l $finger_l nf $m2_fingers guard 1 conn_gates 1 {*}$split
-nmos_area $m1_x $core_y $m1_fingers $w $ring_y split
-nmos_area $m2_x $core_y $m2_fingers $w $ring_y split
+place sg13_lv_nmos $m1_x $core_y w $w l $finger_l nf $m1_fingers guard 1 conn_gates 1 topc 0 {*}$split
+place sg13_lv_nmos $m2_x $core_y w $w l $finger_l nf $m2_fingers guard 1 conn_gates 1 botc 0 {*}$split
+nmos_area $m1_x $m1_cy $m1_fingers $w $ring_y split $core_y
+nmos_area $m2_x $m2_cy $m2_fingers $w $ring_y split $core_y
 
 set m1_first [column_x $m1_x $m1_fingers 0]
 set m1_last  [column_x $m1_x $m1_fingers $m1_fingers]
@@ -326,14 +348,14 @@ set m2_first [column_x $m2_x $m2_fingers 0]
 set m2_last  [column_x $m2_x $m2_fingers $m2_fingers]
 
 rect metal3 [expr {$m1_first - 0.1}] $upper1 [expr {$m2_last - $pitch + 0.1}] $upper2
-half_columns $m1_x $m1_fingers $w $core_y 0 up
-half_columns $m2_x $m2_fingers $w $core_y 1 up
+half_columns $m1_x $m1_fingers $w $m1_cy 0 up
+half_columns $m2_x $m2_fingers $w $m2_cy 1 up
 
 rect metal3 $ex_x2 $lower1 [expr {$m1_last - $pitch + 0.1}] $lower2
-half_columns $m1_x $m1_fingers $w $core_y 1 down
+half_columns $m1_x $m1_fingers $w $m1_cy 1 down
 
-set m1_gate [gate_buses $m1_x $m1_fingers $w $core_y left]
-set m2_gate [gate_buses $m2_x $m2_fingers $w $core_y right]
+set m1_gate [gate_buses $m1_x $m1_fingers $w $m1_cy left bottom]
+set m2_gate [gate_buses $m2_x $m2_fingers $w $m2_cy right top]
 rect metal2 [expr {$gate_x1 + 0.5}] $gate_y1 [lindex $m1_gate 1] [expr {$gate_y1 + 1.0}]
 
 # src: Metal4 over the strap, widened down to the pin
@@ -469,7 +491,7 @@ riser [expr {$res(ref,x) + 0.75}] $res(ref,bottom) vbias
 riser [expr {$res(top,x) + 0.75}] $res(top,bottom) vcas
 riser $res(top,x) $res(top,top) vdd
 riser $res(bottom,x) $res(bottom,top) vcas
-riser [expr {([lindex $m2_gate 0] + [lindex $m2_gate 1]) / 2}] [expr {$core_y + $pad_hi}] vcas
+riser [expr {([lindex $m2_gate 0] + [lindex $m2_gate 1]) / 2}] [expr {$m2_cy + $w / 2 + 0.1}] vcas
 rect metal3 $iref_x1 [expr {$rep_y + 0.5}] $iref_x2 [expr {$line(iref) + $line_w}]
 rect via3 $iref_x1 [expr {$line(iref) + 0.06}] $iref_x2 [expr {$line(iref) + $line_w - 0.06}]
 ring_via $vss_x [expr {$bias_y0 + 0.15}] up
@@ -531,9 +553,9 @@ foreach net {b0 b1 b2} {
 }
 
 # Drain strap to the tank bus
-rect metal3 [expr {$m2_first - 0.1}] $lower1 $tank_x2 $lower2
-half_columns $m2_x $m2_fingers $w $core_y 0 down
-stack 3 6 $tank_x1 $tank_y1 $tank_x2 $lower2
+rect metal3 [expr {$m2_first - 0.1}] $drain1 $tank_x2 $drain2
+half_columns $m2_x $m2_fingers $w $m2_cy 0 down
+stack 3 6 $tank_x1 $tank_y1 $tank_x2 $drain2
 
 # vdd from the channel down to the pull-ups
 rect metal2 $vdd_link $trunk_y1 [expr {$vdd_link + 0.3}] [expr {$line(vdd) + $line_w}]
@@ -753,7 +775,7 @@ foreach {layer name} {metal1 Metal1 metal2 Metal2 metal3 Metal3 metal4 Metal4 me
     puts "wide_lines_$name = $wide"
     if {$least ne ""} {
         puts "wide_space_min_um_$name = [format %.3f $least]"
-        puts "wide_space_margin_um_$name = [format %.3f $margin]"
+        puts "wide_space_margin_um_$name = [format %.3f [expr {round($margin * 1000) / 1000.0}]]"
     }
 }
 # ------------------------------------------------------------------------------
