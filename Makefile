@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists logic layout setup calibrate test signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 # Leaf netlists
 # xschem runs that start together can exit with no netlist unless

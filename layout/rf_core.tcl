@@ -6,28 +6,28 @@
 # Sizes (um), as in the schematics
 # ------------------------------------------------------------------------------
 
-set finger_w      2.5     ;# M1, M2 and replica finger
-set finger_l      0.13
-set m1_fingers    78
-set m2_fingers    86
-set cdc_side      36.51   ;# DC block
-set cex_side      6.63
-set cout_side     14.28
-set ccas_side     63.25   ;# vcas decoupling in lna_core
-set r_w           0.5     ;# every rppd
-set r_gate_l      28.92   ;# vbias to gate
-set r_out_l       12.0    ;# rfout to vss
-set r_ref_l       19.19   ;# iref to vbias
-set r_top_l       3.62    ;# vdd to vcas
-set r_bottom_l    19.19   ;# vcas to vss
-set cbias_side    25.82   ;# vbias filter
-set cvcas_side    36.51   ;# vcas filter in lna_bias
-set unit_side     5.35    ;# bank unit
-set switch_w      5.0     ;# bank switch finger
+set finger_w       2.5     ;# M1, M2 and replica finger
+set finger_l       0.13
+set m1_fingers     78
+set m2_fingers     86
+set cdc_side       36.51   ;# DC block
+set cex_side       6.63
+set cout_side      14.28
+set ccas_side      63.25   ;# vcas decoupling in lna_core
+set r_w            0.5     ;# every rppd
+set r_gate_l       28.92   ;# vbias to gate
+set r_out_l        12.0    ;# rfout to vss
+set r_ref_l        19.19   ;# iref to vbias
+set r_top_l        3.62    ;# vdd to vcas
+set r_bottom_l     19.19   ;# vcas to vss
+set cbias_side     25.82   ;# vbias filter
+set cvcas_side     36.51   ;# vcas filter in lna_bias
+set unit_side      5.35    ;# bank unit
+set switch_w       5.0     ;# bank switch finger
 set switch_fingers 4
-set pull_w        0.15
-set pull_l        2.0
-set control_side  11.55   ;# one a unit, on its bit line
+set pull_w         0.15
+set pull_l         2.0
+set control_side   11.55   ;# one a unit, on its bit line
 
 # ------------------------------------------------------------------------------
 # Kit geometry (um)
@@ -39,7 +39,6 @@ set pitch         0.51    ;# finger pitch at l = 0.13
 set mim_margin    0.6     ;# Metal5 plate beyond MIM
 set ring_width    0.3
 set tm1_width     2.0     ;# TopMetal1 is 1.64 at least, wide and far apart
-set tm1_space     1.7
 set gap           1.0     ;# between blocks
 
 set out_gds build/gds/rf_core.gds
@@ -467,14 +466,29 @@ set ch_y0  [expr {$core_top + $gap}]
 set line_w 0.8
 set line_step 3.7
 set lines {vss iref vbias vcas vdd}
-set tank_x1 [expr {$m2_x + [ring_half $m2_fingers] + $gap}]
-set tank_x2 [expr {$tank_x1 + $tm1_width}]
+# Filter capacitors' places, so that the lines reach their drops. The bank
+# starts right of the row, so a narrower M1 or M2 only lengthens the drain
+# strap.
+set top_caps {}
+set x 1.0
+set line_end [lindex $m2_gate 1]
+foreach {side net} [list $ccas_side vcas $cvcas_side vcas $cbias_side vbias] {
+    set plate [expr {$side + 2 * $mim_margin}]
+    set cx [expr {$x + $plate / 2}]
+    lappend top_caps [list $cx $side $net]
+    set line_end [expr {max($line_end, $cx + 4.5)}]
+    set x [expr {$x + $plate + 2.0}]
+}
+set bank_x1  [expr {max($m2_x + [ring_half $m2_fingers] + $gap + $tm1_width + 2.0, $x - 1.0)}]
+set tank_x2  [expr {$bank_x1 - 2.0}]
+set tank_x1  [expr {$tank_x2 - $tm1_width}]
 set vdd_link [expr {$tank_x2 + 0.5}]
+
 set index 0
 foreach net $lines {
     set y1 [expr {$ch_y0 + $index * $line_step}]
     set line($net) $y1
-    set x2 [expr {$net eq "vdd" ? $vdd_link + 0.3 : [lindex $m2_gate 1]}]
+    set x2 [expr {$net eq "vdd" ? max($vdd_link + 0.3, $line_end) : $line_end}]
     if {$net in {vss iref vdd}} {
         rect metal4 0 $y1 $x2 [expr {$y1 + $line_w}]
         pin $net metal4 0 $y1 0.5 [expr {$y1 + $line_w}]
@@ -498,24 +512,6 @@ ring_via $vss_x [expr {$bias_y0 + 0.15}] up
 riser $vss_x [expr {$bias_y0 + 0.15}] vss
 
 # ------------------------------------------------------------------------------
-# Filter capacitors
-# ------------------------------------------------------------------------------
-
-set top_y0 [expr {$ch_top + 1.5}]
-set x 1.0
-foreach {side net} [list $ccas_side vcas $cvcas_side vcas $cbias_side vbias] {
-    set plate [expr {$side + 2 * $mim_margin}]
-    set cx [expr {$x + $plate / 2}]
-    place cap_cmim $cx [expr {$top_y0 + $plate / 2}] w $side l $side
-    top_drop $cx [expr {$top_y0 + $mim_margin + 1.2}] $net
-    rect metal5 [expr {$cx + 3.0}] $line(vss) [expr {$cx + 4.0}] [expr {$top_y0 + 0.1}]
-    rect via4 [expr {$cx + 3.06}] [expr {$line(vss) + 0.06}] [expr {$cx + 3.94}] [expr {$line(vss) + $line_w - 0.06}]
-    set x [expr {$x + $plate + 2.0}]
-}
-set top_x2 $x
-set top_y2 [expr {$top_y0 + $ccas_side + 2 * $mim_margin}]
-
-# ------------------------------------------------------------------------------
 # Tank bank
 # ------------------------------------------------------------------------------
 # Nine columns, a dummy at each end, the bits placed symmetrically. From the
@@ -530,7 +526,6 @@ set sw_ring_y  [expr {$switch_w / 2.0 + 0.74}]
 set sw_stub    [expr {$switch_w / 2.0 - 0.135}]
 set sw_pad     [expr {$switch_w / 2.0 + 0.365}]
 set bank_step  [expr {max($unit_plate, 2 * [ring_half $switch_fingers] + 0.6, 4.4) + $gap}]
-set bank_x1    [expr {$vdd_link + 1.5}]
 set bank_x2    [expr {$bank_x1 + 9 * $bank_step}]
 set tank_y1    0.5
 set tank_y2    [expr {$tank_y1 + 3.0}]
@@ -590,9 +585,10 @@ foreach bit $bits {
     set last  [column_x $x $switch_fingers $switch_fingers]
     rect metal3 [expr {$first - 0.1}] [expr {$sw_y + 0.2}] [expr {$last + 0.1}] [expr {$sw_y + $sw_stub}]
     strap_columns $x $switch_fingers $switch_w $sw_y 0 [expr {$sw_y + 0.5}] [expr {$sw_y + 0.9}]
-    rect metal3 [expr {$x - 1.95}] [expr {$sw_y - $sw_stub}] [expr {$last - $pitch + 0.1}] [expr {$sw_y - 0.2}]
+    set tap [expr {$first - 0.93}]
+    rect metal3 $tap [expr {$sw_y - $sw_stub}] [expr {$last - $pitch + 0.1}] [expr {$sw_y - 0.2}]
     strap_columns $x $switch_fingers $switch_w $sw_y 1 [expr {$sw_y - 0.9}] [expr {$sw_y - 0.5}]
-    stack 1 3 [expr {$x - 1.95}] [expr {$sw_y - 0.9}] [expr {$x - 1.45}] [expr {$sw_y - 0.4}]
+    stack 1 3 $tap [expr {$sw_y - 0.9}] [expr {$tap + 0.5}] [expr {$sw_y - 0.4}]
     set gate [gate_buses $x $switch_fingers $switch_w $sw_y right]
 
     # x node: unit bottom plate, switch drain strap and pull-up drain on Metal4
@@ -679,6 +675,20 @@ rect metal6 [expr {$cout_cx - $tm1_width / 2}] $tank_y1 [expr {$cout_cx + $tm1_w
 rect metal2 [expr {$rout_x - 0.18}] [expr {$rout_top - 0.18}] [expr {$rout_x + 1.6}] [expr {$rout_top + 0.18}]
 stack 2 5 [expr {$rout_x + 1.0}] [expr {$rout_top - 0.3}] [expr {$rout_x + 1.6}] [expr {$rout_top + 0.3}]
 rect metal5 [expr {$rout_x + 1.0}] [expr {$rout_top - 0.3}] [expr {$cout_x1 + 0.1}] [expr {$rout_top + 0.3}]
+
+# ------------------------------------------------------------------------------
+# Filter capacitors
+# ------------------------------------------------------------------------------
+
+set top_y0 [expr {$ch_top + 1.5}]
+foreach cap $top_caps {
+    lassign $cap cx side net
+    set plate [expr {$side + 2 * $mim_margin}]
+    place cap_cmim $cx [expr {$top_y0 + $plate / 2}] w $side l $side
+    top_drop $cx [expr {$top_y0 + $mim_margin + 1.2}] $net
+    rect metal5 [expr {$cx + 3.0}] $line(vss) [expr {$cx + 4.0}] [expr {$top_y0 + 0.1}]
+    rect via4 [expr {$cx + 3.06}] [expr {$line(vss) + 0.06}] [expr {$cx + 3.94}] [expr {$line(vss) + $line_w - 0.06}]
+}
 
 # ------------------------------------------------------------------------------
 # Pins on the right edge
