@@ -99,8 +99,9 @@ proc place {generator x y args} {
 # ------------------------------------------------------------------------------
 # Multi-finger MOS geometry (device centre cx, cy)
 # ------------------------------------------------------------------------------
-# Column j (0 to nf) is a drain when even and a source when odd. Each column
-# carries a Metal2 stub, each gate a Metal2 pad above and below.
+# Column j (0 to nf) is a drain when even and a source when odd. By default
+# the generator gives each column a Metal2 stub and each gate a Metal2 pad
+# above and below.
 
 proc column_x {cx nf j} {
     global pitch
@@ -120,7 +121,6 @@ proc ring_half {nf} {
 
 # Via2 from chosen columns' stubs to a Metal3 strap from y1 to y2
 proc strap_columns {cx nf w cy parity y1 y2} {
-    set stub [expr {$w / 2.0 - 0.135}]
     for {set j $parity} {$j <= $nf} {incr j 2} {
         set x [column_x $cx $nf $j]
         rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
@@ -146,7 +146,8 @@ proc half_columns {cx nf w cy parity half} {
 }
 
 # Metal2 buses over the gate pads above and below, or over one row of them
-# (buses top or bottom), and a strap at one end that joins them
+# (buses top or bottom), and a strap at one end that joins them. With the
+# bottom row only, the strap rises 1.5 um above the centre to meet the feed.
 proc gate_buses {cx nf w cy side {buses both}} {
     global pitch
     set top1 [expr {$cy + $w / 2.0 + 0.075}]
@@ -381,8 +382,9 @@ set core_top [expr {max($dc_y2, $rg_y + $r_gate_l / 2 + 1.45)}]
 # Bias block above M1
 # ------------------------------------------------------------------------------
 # The replica is one finger of M1's size and orientation between two dummy
-# fingers, each device in its own ring with the bars shared. Every ring
-# bottom sits on one tie bar, which joins M1's ring through Metal1 links.
+# fingers, each device in its own ring with the bars shared. The ring
+# bottoms of the bias block line up, where one Metal1 link joins them and two
+# short ones reach M1's ring.
 
 set bias_x0 [expr {$m1_x - [ring_half $m1_fingers] + 1.0}]
 set bias_y0 [expr {$core_y + $ring_y + $gap}]
@@ -428,7 +430,6 @@ foreach {name length} [list ref $r_ref_l top $r_top_l bottom $r_bottom_l] {
     set res($name,x) $x
     set res($name,top) [expr {$y + $length / 2 + 0.24}]
     set res($name,bottom) [expr {$y - $length / 2 - 0.24}]
-    set res($name,bar) [expr {$y + $length / 2 + 0.99}]
     set bias_top [expr {max($bias_top, $y + $length / 2 + 1.45)}]
     incr index
 }
@@ -466,6 +467,7 @@ set ch_y0  [expr {$core_top + $gap}]
 set line_w 0.8
 set line_step 3.7
 set lines {vss iref vbias vcas vdd}
+
 # Filter capacitors' places, so that the lines reach their drops. The bank
 # starts right of the row, so a narrower M1 or M2 only lengthens the drain
 # strap.
@@ -524,7 +526,6 @@ set unit_plate [expr {$unit_side + 2 * $mim_margin}]
 set ctrl_plate [expr {$control_side + 2 * $mim_margin}]
 set sw_ring_y  [expr {$switch_w / 2.0 + 0.74}]
 set sw_stub    [expr {$switch_w / 2.0 - 0.135}]
-set sw_pad     [expr {$switch_w / 2.0 + 0.365}]
 set bank_step  [expr {max($unit_plate, 2 * [ring_half $switch_fingers] + 0.6, 4.4) + $gap}]
 set bank_x2    [expr {$bank_x1 + 9 * $bank_step}]
 set tank_y1    0.5
@@ -557,7 +558,8 @@ rect metal2 $vdd_link $trunk_y1 [expr {$vdd_link + 0.3}] [expr {$line(vdd) + $li
 stack 2 4 [expr {$vdd_link - 0.1}] $line(vdd) [expr {$vdd_link + 0.4}] [expr {$line(vdd) + $line_w}]
 rect metal2 $vdd_link $trunk_y1 [expr {$bank_x2 - $bank_step + 2.0}] $trunk_y2
 
-# Substrate ladder along the switch rings' bottom bars, from M2's ring
+# Metal1 link along the switch rings' bottom bars, from M2's ring to the
+# output resistor's ring, drawn with the latter
 set ladder_x1 [expr {$m2_x + [ring_half $m2_fingers] - $ring_width}]
 
 set index 0
@@ -610,9 +612,9 @@ foreach bit $bits {
     rect via1 [expr {$x + 1.1}] [expr {$pull_y + 0.7}] [expr {$x + 1.4}] [expr {$trunk_y2 - 0.05}]
 
     # Bit line down to the switch gate and the pull-up gate
-    set bx1 [expr {[lindex $gate 0] + 0.03}]
-    set bx2 [expr {[lindex $gate 1] + 0.03}]
-    rect via2 [expr {$bx1 + 0.05}] [expr {$sw_y - 0.3}] [expr {$bx2 - 0.05}] [expr {$sw_y + 0.3}]
+    set bx1 [expr {[lindex $gate 0] + 0.05}]
+    set bx2 [expr {[lindex $gate 1] + 0.05}]
+    rect via2 [expr {$bx1 + 0.02}] [expr {$sw_y - 0.3}] [expr {$bx1 + 0.22}] [expr {$sw_y + 0.3}]
     rect metal3 $bx1 [expr {$pull_y + 0.45}] $bx2 $bit_y($net)
     rect via3 [expr {$bx1 + 0.05}] [expr {$bit_y($net) - $line_w + 0.06}] [expr {$bx2 - 0.05}] [expr {$bit_y($net) - 0.06}]
     rect metal3 [expr {$x + 0.45}] [expr {$pull_y + 0.45}] $bx2 [expr {$pull_y + 0.85}]
