@@ -127,19 +127,20 @@ proc strap_columns {cx nf w cy parity y1 y2} {
     }
 }
 
-# Contacts on half the width, and each column's Metal2 stub on one half only:
-# drains and sources then face each other on Metal1 over half the width and
-# not at all on Metal2, which keeps the drain and gate wiring capacitance low.
-set half_cover 50
+# Contacts on 30% of the finger width and each column's Metal2 stub on one
+# half only. Drains and sources then face each other on short Metal1 columns
+# and not at all on Metal2, which keeps the drain and gate wiring capacitance
+# low. Two contacts a column carry 75 uA each.
+set contact_cover 30
 
 proc half_columns {cx nf w cy parity half} {
-    global half_cover
+    global contact_cover
     set stub  [expr {$w / 2.0 - 0.135}]
-    set metal [expr {($w / 2.0 - 0.07) * $half_cover / 100.0}]
+    set metal [expr {($w / 2.0 - 0.07) * $contact_cover / 100.0}]
     set sign  [expr {$half eq "up" ? 1 : -1}]
     for {set j $parity} {$j <= $nf} {incr j 2} {
         set x [column_x $cx $nf $j]
-        rect metal2 [expr {$x - 0.1}] [expr {$cy + $sign * 0.1}] [expr {$x + 0.1}] [expr {$cy + $sign * $stub}]
+        rect metal2 [expr {$x - 0.1}] [expr {$cy + $sign * 0.05}] [expr {$x + 0.1}] [expr {$cy + $sign * $stub}]
         rect via1 [expr {$x - 0.1}] [expr {$cy + $sign * 0.1}] [expr {$x + 0.1}] [expr {$cy + $sign * ($metal - 0.05)}]
         rect via2 [expr {$x - 0.1}] [expr {$cy + $sign * 0.5}] [expr {$x + 0.1}] [expr {$cy + $sign * 0.9}]
     }
@@ -336,7 +337,7 @@ rect metal6 [expr {($dc_x1 + $dc_x2) / 2}] $gate_y1 $gate_x2 $gate_y2
 
 set m1_x [expr {$gate_x2 + $gap + [ring_half $m1_fingers]}]
 set m2_x [expr {$m1_x + [ring_half $m1_fingers] + [ring_half $m2_fingers] - $ring_width}]
-set split "viasrc 0 viadrn 0 diffcov $half_cover set_y_to_guard $ring_gap"
+set split "viasrc 0 viadrn 0 diffcov $contact_cover set_y_to_guard $ring_gap"
 place sg13_lv_nmos $m1_x $core_y w $w l $finger_l nf $m1_fingers guard 1 conn_gates 1 topc 0 {*}$split
 place sg13_lv_nmos $m2_x $core_y w $w l $finger_l nf $m2_fingers guard 1 conn_gates 1 botc 0 {*}$split
 nmos_area $m1_x $m1_cy $m1_fingers $w $ring_y split $core_y
