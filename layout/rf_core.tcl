@@ -518,9 +518,10 @@ riser $vss_x [expr {$bias_y0 + 0.15}] vss
 # Tank bank
 # ------------------------------------------------------------------------------
 # Nine columns, a dummy at each end, the bits placed symmetrically. From the
-# bottom: pull-up, switch, unit capacitor. The TopMetal1 tank bus runs under
-# the pull-ups and every unit reaches it through an equal stub. The bit lines
-# lie above the units between two rows of their filter capacitors.
+# bottom: pull-up, switch, unit capacitor. The TopMetal1 tank bus runs just
+# above the units, each of which reaches it through an equal short stub, since
+# TopMetal1's fringe to the substrate is most of the drain's wiring load. The
+# bit lines lie above the bus between two rows of their filter capacitors.
 
 set bits       {dummy 2 1 2 0 2 1 2 dummy}
 set unit_plate [expr {$unit_side + 2 * $mim_margin}]
@@ -529,8 +530,6 @@ set sw_ring_y  [expr {$switch_w / 2.0 + 0.74}]
 set sw_stub    [expr {$switch_w / 2.0 - 0.135}]
 set bank_step  [expr {max($unit_plate, 2 * [ring_half $switch_fingers] + 0.6, 4.4) + $gap}]
 set bank_x2    [expr {$bank_x1 + 9 * $bank_step}]
-set tank_y1    0.5
-set tank_y2    [expr {$tank_y1 + 3.0}]
 set pull_y     [expr {1.0 + 1.135}]
 set sw_y       [expr {$pull_y + 1.135 + $gap + $sw_ring_y}]
 set unit_y1    [expr {$sw_y + $sw_ring_y + $gap}]
@@ -540,7 +539,9 @@ set trunk_y1   [expr {$pull_y + 0.69}]
 set trunk_y2   [expr {$pull_y + 1.09}]
 
 # Bit lines, between two rows of filter capacitors
-set ctrl_y1   [expr {$unit_y1 + $unit_plate + $gap}]
+set tank_y1   [expr {$unit_y1 + $unit_plate + 0.9}]
+set tank_y2   [expr {$tank_y1 + 3.0}]
+set ctrl_y1   [expr {$tank_y2 + 1.5}]
 set bline_y0  [expr {$ctrl_y1 + $ctrl_plate + $gap + 0.6}]
 set ctrl_y2   [expr {$bline_y0 + 2 * $line_step + $line_w + 1.6}]
 set index 0
@@ -552,7 +553,8 @@ foreach net {b0 b1 b2} {
 # Drain strap to the tank bus
 rect metal3 [expr {$m2_first - 0.1}] $drain1 $tank_x2 $drain2
 half_columns $m2_x $m2_fingers $w $m2_cy 0 down
-stack 3 6 $tank_x1 $tank_y1 $tank_x2 $drain2
+stack 3 6 $tank_x1 [expr {$drain2 - $tm1_width}] $tank_x2 $drain2
+rect metal6 $tank_x1 [expr {$drain2 - $tm1_width}] $tank_x2 $tank_y2
 
 # vdd from the channel down to the pull-ups
 rect metal2 $vdd_link $trunk_y1 [expr {$vdd_link + 0.3}] [expr {$line(vdd) + $line_w}]
@@ -579,7 +581,7 @@ foreach bit $bits {
     set net b$bit
 
     # Unit top plate to the tank bus
-    rect metal6 [expr {$x - $tm1_width / 2}] $tank_y1 [expr {$x + $tm1_width / 2}] [expr {$unit_y1 + $mim_margin + 1.2}]
+    rect metal6 [expr {$x - $tm1_width / 2}] [expr {$unit_y1 + $unit_plate - $mim_margin - 1.2}] [expr {$x + $tm1_width / 2}] $tank_y1
 
     # Switch: x node above the centre line, vss below
     place sg13_lv_nmos $x $sw_y w $switch_w l $finger_l nf $switch_fingers guard 1 conn_gates 1
@@ -669,12 +671,12 @@ rect metal2 [expr {$rout_x - 0.18}] [expr {$ladder_y + 0.1}] [expr {$rout_x + 0.
 ring_via $rout_x [expr {$ladder_y + 0.15}] down
 
 set cout_x1 [expr {$rout_x + 0.96 + 2.5}]
-set cout_y1 [expr {$tank_y2 + $gap}]
+set cout_y1 [expr {max($tank_y1 - 1.0 - $out_plate, 0.5)}]
 set cout_x2 [expr {$cout_x1 + $out_plate}]
 set cout_cx [expr {($cout_x1 + $cout_x2) / 2}]
 set cout_cy [expr {$cout_y1 + $out_plate / 2}]
 place cap_cmim $cout_cx $cout_cy w $cout_side l $cout_side
-rect metal6 [expr {$cout_cx - $tm1_width / 2}] $tank_y1 [expr {$cout_cx + $tm1_width / 2}] [expr {$cout_y1 + $mim_margin + 1.2}]
+rect metal6 [expr {$cout_cx - $tm1_width / 2}] [expr {$cout_y1 + $out_plate - $mim_margin - 1.2}] [expr {$cout_cx + $tm1_width / 2}] $tank_y1
 rect metal2 [expr {$rout_x - 0.18}] [expr {$rout_top - 0.18}] [expr {$rout_x + 1.6}] [expr {$rout_top + 0.18}]
 stack 2 5 [expr {$rout_x + 1.0}] [expr {$rout_top - 0.3}] [expr {$rout_x + 1.6}] [expr {$rout_top + 0.3}]
 rect metal5 [expr {$rout_x + 1.0}] [expr {$rout_top - 0.3}] [expr {$cout_x1 + 0.1}] [expr {$rout_top + 0.3}]
