@@ -382,8 +382,8 @@ set core_top [expr {max($dc_y2, $rg_y + $r_gate_l / 2 + 1.45)}]
 # ------------------------------------------------------------------------------
 # Bias block above M1
 # ------------------------------------------------------------------------------
-# The replica is one finger of M1's size and orientation between two dummy
-# fingers, each device in its own ring with the bars shared. The ring
+# The replica is one finger of M1's size, orientation and contacts between
+# two dummy fingers, each device in its own ring with the bars shared. The ring
 # bottoms of the bias block line up, where one Metal1 link joins them and two
 # short ones reach M1's ring.
 
@@ -393,7 +393,7 @@ set rep_step [expr {2 * [ring_half 1] - $ring_width}]
 set rep_y [expr {$bias_y0 + $rep_ring_y}]
 for {set i 0} {$i < 3} {incr i} {
     set x [expr {$bias_x0 + [ring_half 1] + $i * $rep_step}]
-    place sg13_lv_nmos $x $rep_y w $w l $finger_l nf 1 guard 1
+    place sg13_lv_nmos $x $rep_y w $w l $finger_l nf 1 guard 1 viasrc 0 viadrn 0 diffcov $contact_cover
     nmos_area $x $rep_y 1 $w
     set drain  [expr {$x - $pitch / 2}]
     set source [expr {$x + $pitch / 2}]
@@ -412,7 +412,7 @@ for {set i 0} {$i < 3} {incr i} {
 
 # Replica drain and gate to iref on Metal3
 set rep_drain [expr {$rep_x - $pitch / 2}]
-rect via2 [expr {$rep_drain - 0.1}] [expr {$rep_y + 0.55}] [expr {$rep_drain + 0.1}] [expr {$rep_y + 0.85}]
+half_columns $rep_x 1 $w $rep_y 0 up
 rect via2 [expr {$rep_x - 0.1}] [expr {$rep_y + $w / 2 + 0.085}] [expr {$rep_x + 0.1}] [expr {$rep_y + $w / 2 + 0.355}]
 set iref_x1 [expr {$rep_drain - 0.1}]
 set iref_x2 [expr {$rep_x + 0.1}]
