@@ -93,6 +93,10 @@ proc place {generator x y args} {
     load rf_core
     box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
     getcell $cell child 0 0
+    if {$generator eq "cap_cmim"} {
+        set half [expr {[dict get $args w] / 2.0 + 0.6}]
+        lappend ::drawn [list metal5 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+    }
     return $cell
 }
 
@@ -215,7 +219,8 @@ proc top_drop {x y net} {
 # Records for the kit-rule margins
 # ------------------------------------------------------------------------------
 # N+ areas outside a well and substrate ties, from the placement. Every drawn
-# wire is kept by rect, and the MOS stubs and gate pads are added here.
+# wire is kept by rect, and the capacitor plates and full MOS stubs are
+# added by place and nmos_area.
 
 set drawn {}
 set diffs {}
@@ -235,6 +240,7 @@ proc nmos_area {cx cy nf w {yo ""} {stubs full} {ring_cy ""}} {
                      [list -$xo -$yo -$xi $yo] [list $xi -$yo $xo $yo]] {
         lassign $bar x1 y1 x2 y2
         lappend ::ties [list [expr {$cx + $x1}] [expr {$ring_cy + $y1}] [expr {$cx + $x2}] [expr {$ring_cy + $y2}]]
+        ring_metal [lindex $::ties end]
     }
     if {$stubs ne "full"} return
     set stub [expr {$w / 2 - 0.135}]
@@ -251,7 +257,21 @@ proc resistor_area {cx cy length} {
                      [list -0.96 -$yo -0.66 $yo] [list 0.66 -$yo 0.96 $yo]] {
         lassign $bar x1 y1 x2 y2
         lappend ::ties [list [expr {$cx + $x1}] [expr {$cy + $y1}] [expr {$cx + $x2}] [expr {$cy + $y2}]]
+        ring_metal [lindex $::ties end]
     }
+}
+
+# A ring bar's Metal1, 0.16 um along the middle of its 0.3 um diffusion
+proc ring_metal {bar} {
+    lassign $bar x1 y1 x2 y2
+    if {$x2 - $x1 < $y2 - $y1} {
+        set x1 [expr {$x1 + 0.07}]
+        set x2 [expr {$x2 - 0.07}]
+    } else {
+        set y1 [expr {$y1 + 0.07}]
+        set y2 [expr {$y2 - 0.07}]
+    }
+    lappend ::drawn [list metal1 $x1 $y1 $x2 $y2]
 }
 
 # ------------------------------------------------------------------------------
@@ -745,8 +765,8 @@ puts "lu_b_max_distance_um = [format %.2f $lu_worst]"
 puts "lu_b_margin_um = [format %.2f [expr {20.0 - $lu_worst}]]"
 
 # Wide-metal space: the least space from a wide drawn line to another shape
-# on its layer over a parallel run above 1 um. Shapes that touch are one
-# polygon and are not compared.
+# on its layer over a parallel run above 1 um. Shapes joined through others
+# that touch form one polygon and are not compared.
 proc wide_rule {layer width run} {
     switch $layer {
         metal1 {return [expr {$width > 0.3 && $run > 1.0 ? 0.22 : 0}]}
@@ -760,16 +780,33 @@ proc wide_rule {layer width run} {
 
 foreach {layer name} {metal1 Metal1 metal2 Metal2 metal3 Metal3 metal4 Metal4 metal5 Metal5 metal7 TopMetal2} {
     set shapes [lsearch -all -inline -index 0 $drawn $layer]
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {set group($i) $i}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $shapes $i] - ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $shapes $j] - bx1 by1 bx2 by2
+            if {$ax1 > $bx2 || $bx1 > $ax2 || $ay1 > $by2 || $by1 > $ay2} continue
+            set old $group($j)
+            set new $group($i)
+            if {$old == $new} continue
+            for {set k 0} {$k < $count} {incr k} {
+                if {$group($k) == $old} {set group($k) $new}
+            }
+        }
+    }
     set least ""
     set margin ""
     set wide 0
-    foreach a $shapes {
-        lassign $a - ax1 ay1 ax2 ay2
+    set pairs 0
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $shapes $i] - ax1 ay1 ax2 ay2
         set width [expr {min($ax2 - $ax1, $ay2 - $ay1)}]
         if {[wide_rule $layer $width 1e9] == 0} continue
         incr wide
-        foreach b $shapes {
-            lassign $b - bx1 by1 bx2 by2
+        for {set j 0} {$j < $count} {incr j} {
+            if {$group($j) == $group($i)} continue
+            lassign [lindex $shapes $j] - bx1 by1 bx2 by2
             set run_x [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
             set run_y [expr {min($ay2, $by2) - max($ay1, $by1)}]
             if {$run_x >= 0 && $run_y >= 0} continue
@@ -783,11 +820,13 @@ foreach {layer name} {metal1 Metal1 metal2 Metal2 metal3 Metal3 metal4 Metal4 me
                 continue
             }
             set rule [wide_rule $layer $width $run]
+            incr pairs
             if {$least eq "" || $space < $least} {set least $space}
             if {$margin eq "" || $space - $rule < $margin} {set margin [expr {$space - $rule}]}
         }
     }
     puts "wide_lines_$name = $wide"
+    puts "wide_pairs_$name = $pairs"
     if {$least ne ""} {
         puts "wide_space_min_um_$name = [format %.3f $least]"
         puts "wide_space_margin_um_$name = [format %.3f [expr {round($margin * 1000) / 1000.0}]]"
