@@ -43,6 +43,19 @@ def local_netlists(folder):
     (folder / "crux_tune_top.spice").write_text(top)
 
 
+def gate_probe(body):
+    """The transient's probe of M1's gate, renamed where rf_core comes as a flat extracted netlist."""
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    core = re.search(r"(?ims)^\.subckt\s+rf_core\b.*?^\.ends", netlist)
+    if not core:
+        fail(f"no subcircuit rf_core in {os.environ['SIGNOFF_NETLIST']}")
+    if re.search(r"\bx1_g\b", core[0]):
+        return body.replace("xrf.x1.g", "xrf.x1_g")
+    if not re.search(r"(?im)^x1\s.*\blna_core\s*$", core[0]):
+        fail("rf_core is neither flat with the net x1_g nor holds lna_core as x1")
+    return body
+
+
 def simulate(folder, name, body, includes):
     deck = folder / f"{name}.sp"
     lines = [f"* {name}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
@@ -70,7 +83,7 @@ def main():
     local_netlists(folder)
 
     # Transient from power-up
-    _, seconds = simulate(folder, "transient", body("calibration_transient.sp"),
+    _, seconds = simulate(folder, "transient", gate_probe(body("calibration_transient.sp")),
                           [folder / "crux_tune.spice", folder / "crux_tune_top.spice"])
     wave = ngspice_data.read_columns(folder / "calibration_transient.txt", required=calibration.TRANSIENT_NAMES)
     wave = calibration.uniform(wave)

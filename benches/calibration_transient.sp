@@ -42,7 +42,7 @@ cdone      done_late 0            1p
 + v(xtop.xcore.sample_present) v(xtop.xcore.sample_best)
 + v(xtop.xcore.compare_clock) v(xtop.xcore.detector_reset)
 + v(xtop.xcore.level) v(xtop.xcore.present) v(xtop.xcore.best)
-+ v(xtop.xcore.xamp.g)
++ v(xtop.xcore.xrf.x1.g)
 
 .control
 set wr_singlescale
@@ -68,7 +68,7 @@ let detector_reset = v(xtop.xcore.detector_reset)
 let level = v(xtop.xcore.level)
 let present = v(xtop.xcore.present)
 let best = v(xtop.xcore.best)
-let gate = v(xtop.xcore.xamp.g)
+let gate = v(xtop.xcore.xrf.x1.g)
 wrdata calibration_transient.txt power done_out code_bit0 code_bit1 code_bit2
 + bank0 bank1 bank2 sample_present sample_best compare_clock detector_reset
 + level present best gate

@@ -2,9 +2,7 @@
 * crux_tune.spice - analog top of the self-calibrating LNA
 * ------------------------------------------------------------------------------
 
-.include ../build/netlist/lna_core.spice
-.include ../build/netlist/lna_bias.spice
-.include ../build/netlist/tank_bank.spice
+.include ../build/netlist/rf_core.spice
 .include ../build/netlist/peak_detector.spice
 .include ../build/netlist/hold_pair.spice
 .include ../build/netlist/strongarm.spice
@@ -15,7 +13,7 @@
 
 * RF input pad and ESD
 * The pad and the two diode pairs shunt the gate with about 190 fF, which
-* lna_core's Cex is sized against.
+* rf_core's Cex is sized against.
 xpadin     rfin vss  cparasitic C=30f
 xesdp4     vdd rfin vss diodevdd_4kv
 xesdn4     vdd rfin vss diodevss_4kv
@@ -23,11 +21,9 @@ xesdp2     vdd rfin vss diodevdd_2kv
 xesdn2     vdd rfin vss diodevss_2kv
 
 * Amplifier
-xamp       rfin src drain rfout vbias vcas vss lna_core
-xbias      iref vbias vcas vdd vss lna_bias
+xrf        rfin src drain rfout iref bank0 bank1 bank2 vdd vss rf_core
 xls        src vss coil l=1.05n q=15
 xld        vdd drain coil l=3.25n q=12
-xbank      drain bank0 bank1 bank2 vdd vss tank_bank
 
 * RF output pad
 xpadout    rfout vss cparasitic C=30f
