@@ -11,9 +11,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS    := lna_core lna_bias tank_bank rf_core peak_detector hold_pair strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout setup calibrate test signoff clean
+.PHONY: all netlists logic layout extract setup calibrate test signoff crossings clean
 
-all: netlists logic layout
+all: netlists logic layout extract
 
 # Leaf netlists
 # xschem runs that start together can exit with no netlist unless
@@ -40,6 +40,15 @@ build/gds/rf_core.gds: layout/rf_core.tcl layout/extblock.py
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl < /dev/null
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# Extracted core with merged fingers
+# Magic writes each MOS finger as a device of its own, which slows the
+# whole-circuit transient, so the benches run on this copy.
+extract: build/extracted/rf_core_merged.spice
+
+build/extracted/rf_core_merged.spice: build/gds/rf_core.gds build/netlist/rf_core.spice layout/merge_fingers.py
+	signoff extract signoff/rf_core.toml rf_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/rf_core.spice $@
 
 # Search logic for d_cosim
 logic: build/logic/cal_search.vvp
