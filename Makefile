@@ -75,5 +75,18 @@ test: all setup
 signoff: all setup
 	signoff run signoff/crux_tune.toml
 
+# Crossings of the ranges, outside CI
+# Each block's shortest bench runs once at each crossing, and the table of
+# what it printed goes into the design notes, failures too.
+CROSSINGS_ALL    := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
+CROSSINGS_SENSOR := $(CROSSINGS_ALL),sf,fs
+
+crossings: all setup
+	-signoff sim crossings/crossings.toml rf --corner $(CROSSINGS_ALL) --samples 0
+	-for bench in det_hold detector_loop detector_start detector_off; do \
+	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS_SENSOR) --samples 0; \
+	done
+	$(PYTHON) crossings/table.py rf det_hold detector_loop detector_start detector_off
+
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@
 import csv
 import pathlib
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BANNER = """.. ------------------------------------------------------------------------------
@@ -15,6 +16,14 @@ BANNER = """.. -----------------------------------------------------------------
 .. ------------------------------------------------------------------------------
 
 """
+
+
+def abouts(path):
+    """Each row's text as signoff's table shows it, from a configuration and what it includes."""
+    config = tomllib.loads((ROOT / path).read_text())
+    found = abouts(config["include"]) if "include" in config else {}
+    found.update({row["name"]: row.get("about", row["name"]) for row in config.get("spec", [])})
+    return found
 
 
 def statuses(folder):
@@ -29,6 +38,7 @@ def statuses(folder):
 
 
 def main(benches):
+    texts = abouts("crossings/crossings.toml")
     corners, lines = [], []
     for bench in benches:
         folder = ROOT / "build/signoff" / f"crossings.sim.{bench}" / "spec"
@@ -44,11 +54,11 @@ def main(benches):
                 corners.append(row["where"])
         for name in dict.fromkeys(row["row"] for row in values):
             cells = {row["where"]: f"{float(row['value']):.4g}" for row in values if row["row"] == name}
-            limit, status = next((judged[text] for text in judged if name in text or text in name), ("", "unread"))
+            limit, status = judged.get(texts.get(name, name), ("", "not in signoff's table"))
             lines.append((bench, name, cells, limit, status))
 
     header = ["Bench", "Row", *corners, "Limit", "Status"]
-    rows = [[bench, name, *[cells.get(corner, "") for corner in corners], limit, status]
+    rows = [[bench, name, *[cells.get(corner, "no value") for corner in corners], limit, status]
             for bench, name, cells, limit, status in lines]
     widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)

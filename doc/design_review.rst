@@ -11,7 +11,9 @@ crux_tune design review
 
 The plan was reviewed before any design work by reviewers who had only the
 requirements and the plan, and a second pass over the plan added three more
-cases (S1 to S3). Each case was worked by hand. The table below gives each
+cases (S1 to S3). Each case was worked by hand. The first circuit was then
+reviewed as built (C1 to C6), and the plan revised after that review was
+reviewed once more (P1 to P5). The table below gives each
 failing case, its severity, the fix and the run or row that covers it. Rows
 named in the last column are in ``signoff/crux_tune.toml`` and are judged by
 ``signoff run``.
@@ -122,3 +124,114 @@ named in the last column are in ``signoff/crux_tune.toml`` and are judged by
      - None. A row with samples and no corners runs at the typical corner
        only, so the count is 10.
      - —
+
+2 Review of the first circuit and of the revised plan
+======================================================
+
+The first circuit was read with its netlists, benches, logic and
+calibration waveforms, and single blocks were probed at tt and at the slow and
+fast corners. The revised plan was then reviewed by reading and hand
+arithmetic. The table below gives each finding with its fix and cover. Cases
+C2, P4 and P5 concern the logic and the model, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Cex does not set the input resistance. At ss_hot Re(Zin) stays near
+       32 ohm for any Cex, Cex costs 0.86 dB of S21, 20 fF of wiring on the
+       gate takes S11 to -8.7 dB, and the fault no_cex is not caught.
+     - serious
+     - See P1.
+     - fault ``no_cex`` (spec:s11_band); row ``c1_s11_gate30``
+       (rf.s11_gate30_db, 30 fF more on the gate); the Re(Zin) sweep in the
+       design notes
+   * - C2
+     - The search logic releases its reset with no synchroniser and sets
+       det_en in one state only, so a reset skew can leave the detector off
+       for a whole search.
+     - serious
+     - A two-flop reset synchroniser and det_en derived from the state.
+     - not built yet: the logic bench and reset test are open items
+       (logic_bench, logic_reset_test)
+   * - C3
+     - The disabled detector loads the tank through a lossy channel and costs
+       0.7 to 0.9 dB of S21.
+     - moderate
+     - The follower gate floats at RF behind a large pull-down when the
+       detector is off, so the coupling capacitor is a small lossless load.
+     - rows ``c3_s21_lost`` (detector_off.s21_lost_db) and
+       ``c3_tank_shift`` (detector_off.tank_shift_lsb), every corner
+   * - C4
+     - The rf bench's noise source sat at 317 K, because ngspice 45 reads a
+       resistor's temp= relative to tnom, so the noise figure read about
+       0.3 dB high.
+     - moderate
+     - The source resistor's temp= is set so that it is at 290 K at every
+       circuit temperature.
+     - unit test ``tests/test_noise_source.py`` (lone resistor at -20, 27
+       and 85 C); rf bench
+   * - C5
+     - The comparator's random offset (3 sigma 5.9 mV) exceeds the level
+       difference that decides a result within one LSB.
+     - moderate
+     - See P2.
+     - rows ``c5_comparator_offset`` (comparator_offset.offset_mv,
+       statistic 3sigma) and ``c5_deciding_margin``
+       (calibration.deciding_difference_mv); model_calibration is not built
+       yet
+   * - C6
+     - A whole-circuit transient took 17.4 CPU minutes and the sign-off run
+       36 minutes on 8 cores before the drawn core was added.
+     - moderate
+     - See P3.
+     - calibration.transient_cpu_s (stretch row ``c6_transient_cpu``); CI
+       wall time in the design notes
+   * - P1
+     - The input resistance over C1 = Cgs + Cex peaks at gm·Ls/(4·Cp). The
+       first circuit sat at that peak, so no Cex reached 50 ohm.
+     - serious
+     - Raise gm·Ls/Cp at the worst corner, then narrow M1 and size Cex on the
+       rising side.
+     - as C1
+   * - P2
+     - The deciding difference needs 9.4 mV against the measured offset, and
+       is about 8.2 mV once the hand-over shift is counted.
+     - serious
+     - The deciding difference is taken from the held level of each code with
+       the detector's local slope and with the peak moved by the hand-over
+       shift, and its margin comes from a lower offset or a wider LSB.
+     - as C5; calibration.handover_shift_lsb
+   * - P3
+     - Ten whole-circuit transients make two waves on 8 cores, and Magic's
+       finger-by-finger netlist can double each run.
+     - serious
+     - The transient stops shortly after done, and the benches run on the
+       project's own extraction with the fingers merged.
+     - as C6; pex check of both configurations on the merged netlist
+   * - P4
+     - The detector is not linear, so a model that fits a slope at the peak
+       gets level differences about 1.9 times too small.
+     - moderate
+     - The model takes the detector as a table of held level against drain
+       amplitude.
+     - not built yet (model)
+   * - P5
+     - The extracted rf_core is flat, so a model that simulates lna_core or
+       the bank alone finds no such subcircuit.
+     - serious
+     - The model takes its small-signal description at rf_core's ports.
+     - not built yet (model)
+   * - —
+     - mu passed by 2e-5 at 0.1 GHz, where the series output capacitor left
+       port 2 lossless.
+     - minor
+     - A kit rppd from rfout to vss gives the output a DC path.
+     - locked row stability
+
