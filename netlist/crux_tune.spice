@@ -14,8 +14,8 @@
 + samp_best cmp_clk cmp vdd vss
 
 * RF input pad and ESD
-* The pad and the two diode pairs shunt the gate with about 190 fF, which
-* lna_core's Cex is sized against.
+* The pad and the two diode pairs load rfin with about 190 fF ahead of the DC
+* block, and Lg tunes out this load with the gate branch.
 xpadin     rfin vss  cparasitic C=30f
 xesdp4     vdd rfin vss diodevdd_4kv
 xesdn4     vdd rfin vss diodevss_4kv
@@ -25,8 +25,8 @@ xesdn2     vdd rfin vss diodevss_2kv
 * Amplifier
 xamp       rfin src drain rfout vbias vcas vss lna_core
 xbias      iref vbias vcas vdd vss lna_bias
-xls        src vss coil l=1.05n q=15
-xld        vdd drain coil l=3.25n q=12
+xls        src vss coil l=1.0n q=15
+xld        vdd drain coil l=3.04n q=12
 xbank      drain bank0 bank1 bank2 vdd vss tank_bank
 
 * RF output pad

@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} -280 70 2 0 {name=l1 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -320 100 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -280 130 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 100 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {one 2.5 um finger of M1 at 100 uA, 1:78} -260 50 0 0 0.2 0.2 {}
+T {one 2.5 um finger of M1 at 100 uA, 1:74} -260 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 0 0 0 {name=R1 w=0.5e-6 l=19.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -100 -30 0 0 {name=l5 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -100 30 0 0 {name=l6 sig_type=std_logic lab=vbias}
@@ -27,12 +27,12 @@ T {filter cap} 90 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=R2 w=0.5e-6 l=3.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 -180 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 300 -120 0 0 {name=l10 sig_type=std_logic lab=vcas}
-T {vcas = 5/6 vdd (1.0 V), 100 uA, leaves M1 about 0.35 V} 340 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=R3 w=0.5e-6 l=19.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {lower leg of the vcas divider, 10 kohm} 340 50 0 0 0.2 0.2 {}
+T {upper leg of the vcas divider, 1.9 kohm} 340 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=R3 w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {31 kohm: vcas at 0.94 vdd leaves M1 0.35 V at ss_hot, 0.12 V above its Vdsat} 340 50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 70 0 0 {name=l11 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 300 130 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C2 model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 70 0 0 {name=l13 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 500 130 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {2 pF: with the 6 pF in lna_core, 12 MHz against the 1.7 kohm divider} 540 50 0 0 0.2 0.2 {}
+T {2 pF: with the 6 pF in lna_core, 11 MHz against the 1.8 kohm divider} 540 50 0 0 0.2 0.2 {}
