@@ -48,6 +48,17 @@ rlow5      cmp_clk 0          1k
 xdut       rfin rfout iref code0 code1 code2 det_en det_rst samp_present samp_best
 +          cmp_clk cmp vdd 0 crux_tune
 
+* ------------------------------------------------------------------------------
+* Extra load on M1's gate
+* ------------------------------------------------------------------------------
+* A kit wire load reaches into the core by its hierarchical node name. It is
+* negligible in the main sweep and 30 fF in the last one, which stands in for
+* the drawn core's gate wiring. A misspelt name leaves the load on a floating
+* node, which stops the operating point.
+
+.param gate_extra = 1e-18
+xgate      xdut.xamp.g 0      cparasitic C={gate_extra}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -79,6 +90,19 @@ foreach code 0 1 2 3 4 5 6 7
   alter rsource resistance = 50
   noise v(rfout) vport1 lin 1 3.55e9 3.55e9
   wrdata rf_noise_{$code}.txt inoise_spectrum
+  destroy all
+end
+
+* Every code with 30 fF more on the gate
+alterparam gate_extra = 30e-15
+foreach code 0 1 2 3 4 5 6 7
+  alterparam code_value = $code
+  reset
+
+  sp lin 51 3.3e9 3.8e9
+  let s11_re = real(S_1_1)
+  let s11_im = imag(S_1_1)
+  wrdata rf_gate30_{$code}.txt s11_re s11_im
   destroy all
 end
 .endc

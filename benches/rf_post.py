@@ -6,6 +6,8 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "python"))
 
 from crux_measure import MeasurementError
@@ -19,6 +21,14 @@ def network(folder, code):
     data = ngspice_data.read_columns(folder / f"rf_sp_{code}.txt", required=("frequency", *WAVES))
     wave = {name: data[f"{name}_re"] + 1j * data[f"{name}_im"] for name in ("s11", "s21", "s12", "s22")}
     return sparameters.two_port(data["frequency"], wave["s11"], wave["s21"], wave["s12"], wave["s22"])
+
+
+def gate30_worst_db(folder, code):
+    data = ngspice_data.read_columns(folder / f"rf_gate30_{code}.txt", required=("frequency", "s11_re", "s11_im"))
+    frequency = data["frequency"]
+    if abs(frequency[0] - 3.3e9) > 1 or abs(frequency[-1] - 3.8e9) > 1:
+        raise MeasurementError(f"rf_gate30_{code}.txt does not span 3.3 to 3.8 GHz")
+    return float(np.max(20 * np.log10(np.abs(data["s11_re"] + 1j * data["s11_im"]))))
 
 
 def noise_figure(folder, code):
@@ -43,6 +53,7 @@ def main():
     best = codes.best_code(s21_mid)
     picked = codes.window(best, len(networks))
     figures = [noise_figure(folder, code) for code in picked]
+    gate30 = [gate30_worst_db(folder, code) for code in CODES]
 
     bias = ngspice_data.read_columns(folder / "rf_bias.txt", required=("m1_current",))
 
@@ -51,6 +62,7 @@ def main():
     print(f"s21_3p8_db = {codes.worst(s21_high, picked, 'min'):.3f}")
     print(f"nf_3p55_db = {max(figures):.3f}")
     print(f"s11_band_db = {codes.worst(s11_band, picked, 'max'):.3f}")
+    print(f"s11_gate30_db = {codes.worst(gate30, picked, 'max'):.3f}")
     print(f"mu_min = {min(stability):.6f}")
     print(f"mu_codes = {len(stability)}")
     print(f"best_code = {best}")
