@@ -16,11 +16,11 @@ C {devices/lab_pin.sym} -320 100 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -280 130 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -280 100 2 0 {name=l4 sig_type=std_logic lab=vss}
 T {one 2.5 um finger of M1 at 100 uA, 1:74} -260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 0 0 0 {name=R1 w=0.5e-6 l=19.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 0 0 0 {name=R1 w=0.5e-6 l=9.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -100 -30 0 0 {name=l5 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -100 30 0 0 {name=l6 sig_type=std_logic lab=vbias}
-T {10 kohm with 1 pF: 10 ns, settles before the gate} -60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 50 100 0 0 {name=C1 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
+T {5 kohm with 2 pF: 10 ns, and in series with the gate resistor it charges Cdc} -60 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 50 100 0 0 {name=C1 model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 50 70 0 0 {name=l7 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} 50 130 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {filter cap} 90 50 0 0 0.2 0.2 {}

@@ -18,10 +18,10 @@ C {devices/lab_pin.sym} -400 -90 0 0 {name=l2 sig_type=std_logic lab=rfin}
 T {Cdc 4 pF, bottom plate on the pad. Larger than 2 pF because
 its series reactance lowers Re Zin at the pad (29.3 ohm at 2 pF,
 31.0 ohm at 4 pF, ss_hot)} -360 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 120 0 0 {name=R1 w=0.5e-6 l=18.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -400 120 0 0 {name=R1 w=0.5e-6 l=11.54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -400 90 0 0 {name=l3 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} -400 150 0 0 {name=l4 sig_type=std_logic lab=g}
-T {9.5 kohm: 43 ns with the 4.5 pF gate node, Cdc included} -360 70 0 0 0.2 0.2 {}
+T {6 kohm: with the 5 kohm in lna_bias, 56 ns on the 4.5 pF gate node, Cdc included} -360 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -200 120 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} -200 90 0 0 {name=l5 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -200 150 0 0 {name=l6 sig_type=std_logic lab=vss}
