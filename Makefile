@@ -47,7 +47,7 @@ build/gds/rf_core.gds: layout/rf_core.tcl layout/extblock.py
 extract: build/extracted/rf_core_merged.spice
 
 build/extracted/rf_core_merged.spice: build/gds/rf_core.gds build/netlist/rf_core.spice layout/merge_fingers.py
-	signoff extract signoff/rf_core.toml rf_core
+	signoff extract signoff/rf_core.toml rf_core -D merged=
 	$(PYTHON) layout/merge_fingers.py build/extracted/rf_core.spice $@
 
 # Search logic for d_cosim

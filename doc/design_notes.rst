@@ -232,14 +232,74 @@ measurement that reads the start fail.
 2 Simulation cost
 =================
 
+2.1 First circuit
+-----------------
+
 The whole-circuit transient at tt (2.25 us, 10 ps largest step, reltol
 1e-4, gear) took 1017 s of CPU time in ``signoff sim signoff/crux_tune.toml
-calibration --corner tt`` on the schematic, against the 6 minutes that the
-plan budgeted. It ran 2.25 us instead of the 1.42 us of the plan, because
-the longer sequence after a win makes a search in which every code wins
-last 204 cycles. The four other corners took 1028 to 1049 s each and the five
-mismatch samples at tt 1013 to 1032 s each, so CI's ten whole-circuit runs
-need about 170 CPU minutes. In ``bash .ci/run`` on a fresh clone with 8
-cores the spec check of ``signoff run`` took 2016 s. A machine with 2 cores
-would need about 90 minutes for the same runs. The same run with stand-ins for the detector, hold and
-comparator took 474 s, so those three cells cost about half of the time.
+calibration --corner tt`` on the schematic of the first circuit. The four
+other corners took 1028 to 1049 s each and the five mismatch samples at tt
+1013 to 1032 s each, so CI's ten whole-circuit runs needed about 170 CPU
+minutes, and the spec check of ``signoff run`` took 2016 s on 8 cores. The
+same run with stand-ins for the detector, hold and comparator took 474 s, so
+those three cells cost about half of the time.
+
+2.2 Solver settings and run length
+----------------------------------
+
+The runs below were made with ``signoff sim signoff/crux_tune.toml
+calibration --corner tt --samples 0`` on copies of the project that differed
+only in the transient's settings. The first three ran on the schematic of
+the first circuit, the others on its drawn core (the layout's first cut,
+before the core was resized). Level steps are the differences of the held
+present levels of neighbouring codes, compared with the reference run of the
+same netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Run
+     - CPU time
+     - Worst change of a level step
+     - Result
+   * - schematic, reference (gear, reltol 1e-4, 10 ps, to 2.25 us)
+     - 1074 s
+     - reference
+     - code 3, AC best 3
+   * - schematic, 20 ps largest step
+     - 1064 s
+     - 0.06 mV
+     - the step is set by the error control, not by the largest step
+   * - schematic, reltol 2e-4, stopped after done
+     - 712 s
+     - 1.17 mV
+     - rejected
+   * - schematic, reltol 3e-4, stopped after done
+     - 604 s
+     - 1.71 mV
+     - rejected
+   * - drawn core, Magic's netlist (finger by finger), stopped after done
+     - over 1490 s
+     - not finished
+     - stopped by hand at 24.8 CPU minutes
+   * - drawn core, fingers merged, stopped after done (reference)
+     - 1077 s
+     - reference
+     - code 3, AC best 3
+   * - drawn core, fingers merged, trapezoidal
+     - 755 s
+     - 1.27 mV
+     - rejected
+
+Every looser setting moved the held levels by an amount that grows through
+the run (to 5.6 mV by code 7 with the trapezoidal rule), so the level steps
+moved by more than the 0.2 mV allowed. The transient keeps gear at reltol
+1e-4. It now stops about 60 ns after done instead of running to 2.25 us,
+which saves about 18% at tt, where done comes at 1785 ns, and less at
+corners whose best code is high. The merged fingers save more than a third
+against Magic's netlist. The run on the drawn core still takes about 18 CPU
+minutes, above the 12-minute target, which is listed as an open item with
+the stretch row c6_transient_cpu. A 500 ns piece of the same run took 101,287
+accepted and 38,861 rejected time points at gear and 72,785 and 22,974 with
+the trapezoidal rule, all from the error control.

@@ -8,22 +8,22 @@
 
 set finger_w       2.5     ;# M1, M2 and replica finger
 set finger_l       0.13
-set m1_fingers     78
-set m2_fingers     86
-set cdc_side       36.51   ;# DC block
-set cex_side       6.63
+set m1_fingers     74
+set m2_fingers     64
+set cdc_side       51.6    ;# DC block
+set cex_side       7.96
 set cout_side      14.28
 set ccas_side      63.25   ;# vcas decoupling in lna_core
 set r_w            0.5     ;# every rppd
-set r_gate_l       28.92   ;# vbias to gate
-set r_out_l        12.0    ;# rfout to vss
-set r_ref_l        19.19   ;# iref to vbias
+set r_gate_l       11.54   ;# vbias to gate
+set r_out_l        9.6     ;# rfout to vss
+set r_ref_l        9.62    ;# iref to vbias
 set r_top_l        3.62    ;# vdd to vcas
-set r_bottom_l     19.19   ;# vcas to vss
-set cbias_side     25.82   ;# vbias filter
+set r_bottom_l     60.0    ;# vcas to vss
+set cbias_side     36.51   ;# vbias filter
 set cvcas_side     36.51   ;# vcas filter in lna_bias
-set unit_side      5.35    ;# bank unit
-set switch_w       5.0     ;# bank switch finger
+set unit_side      6.06    ;# bank unit
+set switch_w       6.25    ;# bank switch finger
 set switch_fingers 4
 set pull_w         0.15
 set pull_l         2.0

@@ -12,8 +12,8 @@
 + samp_best cmp_clk cmp vdd vss
 
 * RF input pad and ESD
-* The pad and the two diode pairs shunt the gate with about 190 fF, which
-* rf_core's Cex is sized against.
+* The pad and the two diode pairs load rfin with about 190 fF ahead of the DC
+* block, and Lg tunes out this load with the gate branch.
 xpadin     rfin vss  cparasitic C=30f
 xesdp4     vdd rfin vss diodevdd_4kv
 xesdn4     vdd rfin vss diodevss_4kv
@@ -22,8 +22,8 @@ xesdn2     vdd rfin vss diodevss_2kv
 
 * Amplifier
 xrf        rfin src drain rfout iref bank0 bank1 bank2 vdd vss rf_core
-xls        src vss coil l=1.05n q=15
-xld        vdd drain coil l=3.25n q=12
+xls        src vss coil l=1.0n q=15
+xld        vdd drain coil l=3.04n q=12
 
 * RF output pad
 xpadout    rfout vss cparasitic C=30f
