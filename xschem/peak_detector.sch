@@ -12,10 +12,10 @@ C {devices/ipin.sym} -700 -180 0 0 {name=p4 lab=det_en}
 C {devices/iopin.sym} -700 -140 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -700 -100 0 0 {name=p6 lab=vss}
 T {Detector} -440 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -400 30 0 0 {name=C1 model=cap_cmim w=10.5e-6 l=10.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 30 0 0 {name=C1 model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 0 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} -400 60 0 0 {name=l2 sig_type=std_logic lab=g}
-T {165 fF: 0.9 of the drain swing reaches g, about 10 fF load} -370 -20 0 0 0.2 0.2 {}
+T {300 fF: 0.95 of the drain swing reaches g, 14 fF load} -370 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 210 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 240 2 0 {name=l3 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -420 210 0 0 {name=l4 sig_type=std_logic lab=g}
@@ -255,11 +255,11 @@ C {devices/lab_pin.sym} 2260 420 2 0 {name=l149 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2260 390 2 0 {name=l150 sig_type=std_logic lab=vss}
 T {output to vss} 2280 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 570 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2260 540 2 0 {name=l151 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 2260 540 2 0 {name=l151 sig_type=std_logic lab=pull}
 C {devices/lab_pin.sym} 2220 570 0 0 {name=l152 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 2260 600 2 0 {name=l153 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2260 570 2 0 {name=l154 sig_type=std_logic lab=vss}
-T {smallest switch on the coupling node} 2280 520 0 0 0.2 0.2 {}
+T {pulls g to vss through R4 when off} 2280 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 750 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 720 2 0 {name=l155 sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 2220 750 0 0 {name=l156 sig_type=std_logic lab=en_b}
@@ -272,3 +272,7 @@ C {devices/lab_pin.sym} 2220 930 0 0 {name=l160 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 2260 960 2 0 {name=l161 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2260 930 2 0 {name=l162 sig_type=std_logic lab=vss}
 T {second stage off} 2280 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2240 1110 0 0 {name=R4 w=0.5e-6 l=38.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2240 1080 0 0 {name=l163 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 2240 1140 0 0 {name=l164 sig_type=std_logic lab=pull}
+T {20 kohm hides M33 from the tank when off, 6 ns to discharge g} 2270 1060 0 0 0.2 0.2 {}
