@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 500 30 2 0 {name=l50 sig_type=std_logic lab=vdd}
 T {tail, 4.8 uA} 520 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 210 0 0 {name=M11 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 240 2 0 {name=l51 sig_type=std_logic lab=n4}
-C {devices/lab_pin.sym} 460 210 0 0 {name=l52 sig_type=std_logic lab=vr}
+C {devices/lab_pin.sym} 460 210 0 0 {name=l52 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 500 180 2 0 {name=l53 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 500 210 2 0 {name=l54 sig_type=std_logic lab=vdd}
 T {pmos pair, inputs sit near 0.1 V} 520 160 0 0 0.2 0.2 {}
@@ -276,3 +276,7 @@ C {sg13g2_pr/rppd.sym} 2240 1110 0 0 {name=R4 w=0.5e-6 l=38.5e-6 model=rppd body
 C {devices/lab_pin.sym} 2240 1080 0 0 {name=l163 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 2240 1140 0 0 {name=l164 sig_type=std_logic lab=pull}
 T {20 kohm hides M33 from the tank when off, 6 ns to discharge g} 2270 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 920 1110 0 0 {name=R5 w=0.5e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 920 1080 0 0 {name=l165 sig_type=std_logic lab=vr}
+C {devices/lab_pin.sym} 920 1140 0 0 {name=l166 sig_type=std_logic lab=sense}
+T {one square into M11, where the loop bench breaks the loop} 950 1060 0 0 0.2 0.2 {}
