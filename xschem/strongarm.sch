@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} -380 240 2 0 {name=l5 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} -420 210 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -380 180 2 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -380 210 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {40 um2 for 0.5 mV sigma, wide for low Vov} -360 160 0 0 0.2 0.2 {}
+T {40 um2, wide for low Vov: 80 um2 would cut the offset to 0.8 mV sigma but double the supply coupling into the held inputs} -360 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 390 0 0 {name=M3 l=0.25u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 420 2 0 {name=l9 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} -420 390 0 0 {name=l10 sig_type=std_logic lab=inn}
@@ -43,13 +43,13 @@ C {devices/lab_pin.sym} -400 900 0 0 {name=l17 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} -400 960 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {wire} -370 880 0 0 0.2 0.2 {}
 T {Latch} 0 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 30 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 30 0 0 {name=M4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 60 60 2 0 {name=l19 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l20 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 60 0 2 0 {name=l21 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 60 30 2 0 {name=l22 sig_type=std_logic lab=vdd}
-T {small: its offset grows with its width} 80 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 210 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16 um: at 2 um its mismatch led the offset, at 32 um it rose again} 80 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 210 0 0 {name=M5 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 60 240 2 0 {name=l23 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l24 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 60 180 2 0 {name=l25 sig_type=std_logic lab=q}
@@ -76,25 +76,25 @@ C {devices/lab_pin.sym} 40 900 0 0 {name=l37 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 40 960 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {wire} 70 880 0 0 0.2 0.2 {}
 T {Reset} 440 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 30 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 30 0 0 {name=M8 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 0 2 0 {name=l39 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 460 30 0 0 {name=l40 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 500 60 2 0 {name=l41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 30 2 0 {name=l42 sig_type=std_logic lab=vss}
-T {reset a while clk is low} 520 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 210 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset a while clk is low, 0.5 um2 so that all four release alike} 520 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 210 0 0 {name=M9 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 180 2 0 {name=l43 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 460 210 0 0 {name=l44 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 500 240 2 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 210 2 0 {name=l46 sig_type=std_logic lab=vss}
 T {reset b} 520 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 390 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 390 0 0 {name=M10 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 360 2 0 {name=l47 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 460 390 0 0 {name=l48 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 500 420 2 0 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 390 2 0 {name=l50 sig_type=std_logic lab=vss}
 T {reset p} 520 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 570 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 570 0 0 {name=M11 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 540 2 0 {name=l51 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 460 570 0 0 {name=l52 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 500 600 2 0 {name=l53 sig_type=std_logic lab=vss}
