@@ -79,10 +79,19 @@ meas tran split_time when split=0.6 rise=1
 meas tran decided find v(cmp) at=13.9n
 let decision = (split_time - clock_time) * 1e9
 let offset = trip * 1e3
-let wrong = decided lt 0.6
+
+* Stuck decisions
+* A comparator that never flips ends the bisection at a bound, and one that
+* is slow or wrong just above its trip point has no usable offset.
+if abs(trip) gt 0.0199
+  echo "Error: the decision does not flip within 20 mV"
+end
+if decided lt 0.6
+  echo "Error: the decision is wrong 1 mV above the trip point"
+end
+
 echo "offset_mv = $&offset"
 echo "decision_ns = $&decision"
-echo "decision_wrong = $&wrong"
 .endc
 
 .end

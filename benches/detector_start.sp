@@ -77,6 +77,9 @@ let last_away = vecmax(time * away)
 let settle_ns = abs((last_away - arrival) * (last_away gt arrival) * 1e9)
 let share = 100 * bias_wait / final
 let bias_mv = final * 1e3
+if final lt 0.01
+  echo "Error: the beta multiplier did not start"
+end
 let pedestal_mv = abs(pedestal_wait - pedestal_final) * 1e3
 echo "bias_slow_mv = $&bias_mv"
 echo "start_slow_pct = $&share"
@@ -102,6 +105,9 @@ let last_away = vecmax(time * away)
 let settle_ns = abs((last_away - arrival) * (last_away gt arrival) * 1e9)
 let share = 100 * bias_wait / final
 let bias_mv = final * 1e3
+if final lt 0.01
+  echo "Error: the beta multiplier did not start"
+end
 let pedestal_mv = abs(pedestal_wait - pedestal_final) * 1e3
 echo "bias_fast_mv = $&bias_mv"
 echo "start_fast_pct = $&share"
@@ -127,6 +133,9 @@ let last_away = vecmax(time * away)
 let settle_ns = abs((last_away - arrival) * (last_away gt arrival) * 1e9)
 let share = 100 * bias_wait / final
 let bias_mv = final * 1e3
+if final lt 0.01
+  echo "Error: the beta multiplier did not start"
+end
 let pedestal_mv = abs(pedestal_wait - pedestal_final) * 1e3
 echo "bias_enable_mv = $&bias_mv"
 echo "start_enable_pct = $&share"
