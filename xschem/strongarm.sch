@@ -18,13 +18,13 @@ C {devices/lab_pin.sym} -420 30 0 0 {name=l2 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} -380 0 2 0 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -380 30 2 0 {name=l4 sig_type=std_logic lab=vdd}
 T {small tail keeps the pair overdrive low, which shrinks the latch offset} -360 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 210 0 0 {name=M2 l=0.25u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 210 0 0 {name=M2 l=0.25u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 240 2 0 {name=l5 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} -420 210 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -380 180 2 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -380 210 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {40 um2, wide for low Vov: 80 um2 would cut the offset to 0.8 mV sigma but double the supply coupling into the held inputs} -360 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 390 0 0 {name=M3 l=0.25u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {80 um2, wide for low Vov: half the offset variance of 40 um2, at twice the well coupling into the held inputs} -360 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 390 0 0 {name=M3 l=0.25u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 420 2 0 {name=l9 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} -420 390 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} -380 360 2 0 {name=l11 sig_type=std_logic lab=tail}
