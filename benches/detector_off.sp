@@ -48,7 +48,7 @@ xdut       rfin rfout iref code0 code1 code2 det_en det_rst samp_present samp_be
 * Sweeps
 * ------------------------------------------------------------------------------
 * The drain's peak is found where the slope of its magnitude crosses zero, on
-* a 2 MHz grid, because the tank's loaded Q is near 5 and its top is flat.
+* a 2 MHz grid, because the loaded tank's top is broad and flat.
 
 .control
 
