@@ -82,9 +82,9 @@ CROSSINGS_ALL    := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 CROSSINGS_SENSOR := $(CROSSINGS_ALL),sf,fs
 
 crossings: all setup
-	-signoff sim crossings/crossings.toml rf --corner $(CROSSINGS_ALL) --samples 0
+	-signoff sim crossings/crossings.toml rf --corner $(CROSSINGS_ALL) --samples 0 -j 4
 	-for bench in det_hold detector_loop detector_start detector_off; do \
-	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS_SENSOR) --samples 0; \
+	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS_SENSOR) --samples 0 -j 4; \
 	done
 	$(PYTHON) crossings/table.py rf det_hold detector_loop detector_start detector_off
 

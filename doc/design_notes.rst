@@ -229,6 +229,145 @@ forward transconductance. The first two-tone test could not tell the end of
 the record from its start, and a decaying start-up offset now makes a
 measurement that reads the start fail.
 
+1.27 Cex could not carry the real part of the input
+---------------------------------------------------
+
+Raising the ceiling gm·Ls/(4·Cp) with a larger Ls and then narrowing M1 did
+not raise the input resistance. A larger Ls made the gate branch more
+capacitive, and a narrower M1 at 6 mA ran at 0.27 V drain-source voltage at
+the edge of saturation and lost gm (22.6 mS at 62 um). The real part reached
+40 to 47 ohm only with Ls of 2.6 to 3.4 nH and 300 to 450 fF of Cex, where S21
+fell to 6.6 to 8.6 dB. The sweep is in section 3. Cex therefore sets the
+reactance that Lg tunes out and lowers the input Q, while the real part stays
+near 31 to 33 ohm at the pad. Cdc grew to 4 pF and vcas rose to 0.94 of the
+supply for M1's headroom. Leaving Cex out now fails the match at every
+corner, so the fault no_cex is caught.
+
+1.28 M1 close to triode at ss_hot
+---------------------------------
+
+With vcas at 0.84 of the supply M1 sat near triode at ss_hot. The vcas
+divider now sets 0.94 of the supply, which gives M1 0.35 V drain-source
+voltage against 0.22 V saturation voltage.
+
+1.29 First wider LSB cost too much gain
+---------------------------------------
+
+A 66 fF bank unit gave an LSB beyond 4% of the frequency and cost about
+0.5 dB of S21. The unit is now 55 fF with a 25 um switch, an LSB of 3.0 to
+3.3% at tt.
+
+1.30 Gate not settled with the larger DC block
+----------------------------------------------
+
+With the 4 pF DC block the gate charged through about 21 kohm in all (the
+gate resistor, the reference filter resistor and the replica) and reached
+98.5% of its final value when the search started. The gate resistor is now
+6 kohm and the reference filter resistor 5 kohm, and the gate reaches 99.85%
+(calibration.gate_settled_pct at tt, schematic).
+
+1.31 Disabled detector loaded the tank
+--------------------------------------
+
+The disabled detector tied its follower gate to vss, so the coupling
+capacitor loaded the tank through a lossy channel: 0.715 dB of S21 lost and
+0.218 LSB of tank shift at tt (detector_off bench, schematic of the first
+circuit). The pull-down now acts through a 20 kohm rppd, so the gate floats
+at RF when the detector is off, and the figures are 0.011 dB and 0.047 LSB.
+
+1.32 A large pull-down resistor moved the tank
+----------------------------------------------
+
+A 100 kohm pull-down (192 um of rppd) moved the tank by about 18 MHz
+(0.22 LSB) and cut the detector's slope by 5% through its own parasitic
+capacitance (draft deck at tt). It is 20 kohm, and the coupling capacitor
+grew from 165 to 300 fF to win the slope back.
+
+1.33 Comparator offset set by the latch
+---------------------------------------
+
+The offset bench gave a sigma of 2.34 mV at tt and 3.27 mV at ff_hot for
+the first comparator (30 seeds). The minimum-size pmos latch pair dominated.
+At 16 um the sigma fell to 1.08 mV and at 32 um rose again to 1.44 mV, and a
+longer input pair or a long latch pair did not help. Doubling the input pair
+to 320 um then gave 0.77 mV. Tying the pair's body to the tail removed the
+supply coupling into the held inputs but raised the sigma to 1.31 mV, so it
+was not kept. The wider pair couples a 15 mV supply step onto the held best
+level as 1.07 to 1.24 mV (det_hold.best_supply_mv, printed with no row).
+
+1.34 Drawn wiring over budget
+-----------------------------
+
+The first cut of the layout carried 108 fF on the drain and 65 fF on the
+gate, from facing source and drain metal in the many fingers and from the
+guard ring 0.185 um from M1's gate bar. Contacts on 30% of each finger, each
+Metal2 stub on one half, the ring 1 um further out, gates contacted on one
+side and the tank bus above the units brought the gate to 29.8 fF and the
+drain to 43.7 fF (sums of the extracted coupling capacitors, first sizes),
+still above the 20 and 40 fF budgeted.
+
+1.35 Layout traps of the kit's generators
+-----------------------------------------
+
+The MOS generator leaves the gates of a multi-finger device unjoined (M1.b),
+and contacting gates on one side shifts its fingers by 0.095 um. The
+0.15/2 um pull-up violated M1.b and M1.d until its gate was contacted by
+hand. Long hand-drawn substrate contact bars gave ContBar errors and were
+replaced by Metal1 links. Abutted filter capacitors left their TopMetal1
+plates 1.6 um apart (TM1.b asks 1.64). EXTBlock must be drawn in each rppd
+cell, not in the top cell, or Magic does not see the resistor. The bank
+switch at five fingers left an end diffusion on the wrong net and failed
+LVS, so it has four fingers of 6.25 um.
+
+1.36 Finger-by-finger extraction
+--------------------------------
+
+Magic writes every MOS finger as a device of its own. On the first drawn
+core the transient on that netlist had not finished after 24.8 CPU minutes,
+and the rf bench gave 14.39 dB of S21 at tt against 15.69 dB with the
+fingers merged (``signoff sim signoff/crux_tune.toml rf --corner tt``, both
+extracted). The kit's card divides the fringe capacitance cfrw by ng, so a
+finger simulated alone carries a whole fringe. The benches run on
+``layout/merge_fingers.py``'s copy, which merges fingers with equal model,
+gate, bulk, size and source/drain nets into one device with ng fingers and
+their junction areas, as the schematic's ng does, and keeps every extracted
+capacitor. Note that the extracted devices carry pre_layout=0, which takes
+out part of the overlap capacitance that an extraction is expected to add,
+so the extracted S21 lies about 1 dB above the schematic's.
+
+1.37 signoff extract needs the own extraction to exist
+------------------------------------------------------
+
+With ``extracted`` set, ``signoff extract`` refused to run while the merged
+file was missing. The configuration takes the path from a variable that
+``make extract`` empties while Magic extracts.
+
+1.38 Extraction moved the input match
+-------------------------------------
+
+On the extracted core, with Lg at the schematic's 4.0 nH, the worst in-band
+S11 at tt was -9.14 dB. A sweep of Lg from 3.6 to 4.8 nH on the extracted
+core at every corner put the best worst-corner S11 at 4.4 nH (-10.10 dB at
+ss_hot, ``signoff sim signoff/crux_tune.toml rf``).
+
+1.39 A load added to the gate by its schematic name
+---------------------------------------------------
+
+The rf bench adds 30 fF to M1's gate by the node's hierarchical name. signoff
+renames probes inside v() for an extracted netlist, but not the nodes of a
+bench's own elements, so the schematic name left the load floating on the
+extracted core and the operating point failed. The bench names the
+extracted net, so the row c1_s11_gate30 adds 30 fF on top of the drawn
+wiring.
+
+1.40 Noise source at 317 K
+--------------------------
+
+The rf bench's source resistor had temp=16.85, which ngspice 45 reads
+relative to tnom, so its noise temperature was 317 K at every corner and the
+noise figure read about 0.3 dB high. temp=-10.15 gives 290 K, which a unit
+test of the lone resistor at -20, 27 and 85 C holds to 1 K.
+
 2 Simulation cost
 =================
 
@@ -303,3 +442,57 @@ minutes, above the 12-minute target, which is listed as an open item with
 the stretch row c6_transient_cpu. A 500 ns piece of the same run took 101,287
 accepted and 38,861 rejected time points at gear and 72,785 and 22,974 with
 the trapezoidal rule, all from the error control.
+
+3 What sets the input resistance
+================================
+
+The tables below give Zin at rfin at 3.55 GHz at the best code, from draft
+ngspice decks of the analog top at tt and ss_hot (schematic, kit models at
+the corner, cap_cmim sized by area). The first sweeps the first circuit (Cex
+66 fF, M1 78 fingers of 2.5 um, Ls 1.05 nH), with M1's width varied by its
+finger width at 78 fingers so that the current stays near 6 mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - First circuit
+     - Re Zin at tt (ohm)
+     - Re Zin at ss_hot (ohm)
+   * - Cex 0, 33, 66, 132, 264 fF
+     - 30.8, 31.2, 31.5, 31.7, 31.5
+     - 27.5, 28.1, 28.4, 28.7, 28.4
+   * - M1 98, 148, 195, 250 um
+     - 27.5, 30.5, 31.5, 31.8
+     - 23.0, 26.8, 28.4, 29.2
+   * - Ls 0.8, 1.05, 1.4, 1.8, 2.2 nH
+     - 27.9, 31.5, 33.7, 33.8, 32.6
+     - 24.7, 28.4, 31.0, 31.6, 30.8
+
+Over the same Cex sweep the imaginary part at tt moved from -106 to
+-77 ohm. The second table sweeps the resized core (Cex 95 fF, M1 74 fingers,
+Cdc 4 pF, Ls 1.0 nH).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Resized core
+     - Zin at tt (ohm)
+     - Zin at ss_hot (ohm)
+   * - Cex 0, 50, 95, 130, 200 fF, real part
+     - 31.8, 32.5, 32.9, 33.0, 33.0
+     - 30.4, 31.0, 31.3, 31.4, 31.2
+   * - the same, imaginary part
+     - -103.3, -95.9, -90.0, -85.8, -78.3
+     - -101.3, -92.9, -86.3, -81.8, -73.7
+   * - Cdc 2, 4, 6 pF with Cex 95 fF, real part
+     - 30.7, 32.5, 33.1
+     - 29.3, 31.0, 31.6
+
+The real part is set by M1's degenerated gate behind the DC block and the
+pad and ESD shunt, and it hardly moves with Cex, M1's width or Ls. Cex moves
+the imaginary part, which Lg tunes out. Without Cex the extracted core's worst
+in-band S11 is -6.9 to -7.2 dB at the five corners, against -10.1 dB or better
+with it (``signoff sim signoff/crux_tune.toml rf`` on a copy with the fault
+no_cex applied and on the project, both extracted).
