@@ -49,16 +49,18 @@ def main(benches):
         if not values:
             sys.exit(f"table.py: {bench} printed no row's figure")
         judged = statuses(folder)
+        ran = {row["where"] for row in values}
         for row in values:
             if row["where"] not in corners:
                 corners.append(row["where"])
         for name in dict.fromkeys(row["row"] for row in values):
             cells = {row["where"]: f"{float(row['value']):.4g}" for row in values if row["row"] == name}
+            cells["ran"] = ran
             limit, status = judged.get(texts.get(name, name), ("", "not in signoff's table"))
             lines.append((bench, name, cells, limit, status))
 
     header = ["Bench", "Row", *corners, "Limit", "Status"]
-    rows = [[bench, name, *[cells.get(corner, "no value") for corner in corners], limit, status]
+    rows = [[bench, name, *[cells.get(corner, "no value" if corner in cells["ran"] else "not run") for corner in corners], limit, status]
             for bench, name, cells, limit, status in lines]
     widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)

@@ -496,3 +496,24 @@ the imaginary part, which Lg tunes out. Without Cex the extracted core's worst
 in-band S11 is -6.9 to -7.2 dB at the five corners, against -10.1 dB or better
 with it (``signoff sim signoff/crux_tune.toml rf`` on a copy with the fault
 no_cex applied and on the project, both extracted).
+
+4 Crossings
+===========
+
+Each block's shortest bench was run once at the crossings of the ranges by
+``make crossings``, which uses the corners of ``crossings/crossings.toml``
+outside CI: ss at 1.26 V and -20 C (ss_cold_high), ff at 1.14 V and 85 C
+(ff_hot_low), ss MOS with bcs passives and ff MOS with wcs passives at 1.2 V
+and 27 C, and sf and fs at 1.2 V and 27 C for the detector and comparator.
+The core ran in the rf bench on its extracted netlist, and the detector,
+hold pair and comparator on their schematics (det_hold, detector_loop,
+detector_start, detector_off). The comparator's crossing is its decision in
+det_hold, at about 2.5 mV of overdrive in both orders. The table below is
+written by the make target from what signoff printed, with signoff's status
+over the crossing corners.
+
+.. include:: crossings.rst
+
+Every row of the blocks holds at the crossings except c1_s11_gate30, which
+is also missed at the five sign-off corners and is listed as an open item.
+The stretch row of S11 (-12 dB) is printed and gates nothing.
