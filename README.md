@@ -4,8 +4,9 @@ crux_tune is a self-calibrating low-noise amplifier for the receive path of a
 5G NR phone in band n78 (3.3 to 3.8 GHz), in IHP SG13G2 on 1.2 V sg13_lv MOS.
 A cascode with inductive source degeneration amplifies the antenna signal.
 Its input match is designed with the RF pad (30 fF) and the ESD diodes
-(about 170 fF) on the gate, and a gate-source capacitor Cex brings the input
-resistance back to 50 ohm. A 3-bit capacitor bank tunes the drain tank, and at
+(about 170 fF) on the input, ahead of a 4 pF DC block, and a gate-source
+capacitor Cex sets the reactance of the gate branch that the off-chip Lg tunes
+out. Without Cex the match fails at every corner. A 3-bit capacitor bank tunes the drain tank, and at
 start-up a peak detector, a StrongARM comparator and a SystemVerilog search
 pick the code that gives the most gain for a -30 dBm tone at 3.55 GHz.
 
@@ -13,44 +14,61 @@ pick the code that gives the most gain for a -30 dBm tone at 3.55 GHz.
 
 ```
  50 ohm ─ Lg (off-chip) ─ pad ─┬─ ESD
-                               └─ Cdc ─ M1 gate ─ Cex ─ M1 source ─ Ls ─ vss
- vdd ─ Ld ─┬─ drain (cascode M2) ─ Cout ─ rfout ─ 50 ohm
-           ├─ tank_bank  <── code[2:0]
+                               └─ rf_core: Cdc ─ M1 gate ─ Cex ─ M1 source ─ Ls ─ vss
+ vdd ─ Ld ─┬─ drain (cascode M2) ─ rf_core: Cout ─ rfout ─ 50 ohm
+           ├─ rf_core: tank_bank  <── code[2:0]
            └─ peak_detector ─ hold_pair ─ strongarm ─ cmp ──> cal_search
- iref ─ lna_bias ─ vbias, vcas
+ iref ─ rf_core: lna_bias ─ vbias, vcas
  clk, rst_n ──> cal_search ──> code, det_en, det_rst, samp_present, samp_best, cmp_clk, done
 ```
 
 ## 2 Results
 
-Every figure below comes from a simulation of the schematics (transistors,
-kit passives, estimated wire loads) in ngspice, made by
-`signoff sim signoff/crux_tune.toml BENCH --corner CORNER` on the first
-complete circuit. No layout exists yet, so no figure is extracted, and the
-model is not built yet. The worst corner is the worst of tt, ss_hot, ss_cold,
-ff_hot and ff_cold.
+The figures below come from ngspice runs of the whole analog top with the
+drawn core extracted (rf_core from its layout, with the MOS fingers merged as
+the schematic's ng does) and the detector, hold pair and comparator as
+schematics with estimated wire loads. Each was made by
+`signoff sim signoff/crux_tune.toml BENCH --corner CORNER` on the committed
+design, and `signoff run` in CI repeats them. The model is not built yet. The
+worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold. The
+stretch targets are printed by `signoff run` as stretch rows and gate nothing.
+
+| Row | Limit (target) | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| S21 at 3.55 GHz | at least 12 dB (13.5) | 15.89 dB | 15.12 dB (ss_hot) | rf |
+| S21 at 3.3 GHz | at least 9 dB (9.9) | 14.12 dB | 13.63 dB (ff_hot) | rf |
+| S21 at 3.8 GHz | at least 9 dB (9.9) | 14.30 dB | 13.53 dB (ss_hot) | rf |
+| Noise figure at 3.55 GHz | at most 4.0 dB (3.6, stretch 3.0 at tt) | 1.08 dB | 1.38 dB (ss_hot) | rf |
+| Worst S11, 3.3 to 3.8 GHz | at most -9 dB (-10, stretch -12 at tt) | -10.91 dB | -10.10 dB (ss_hot) | rf |
+| Least mu, 0.1 to 20 GHz, all codes | at least 1 | 1.0113 | 1.0087 (ss_cold) | rf |
+| Two-tone IIP3 | at least -12 dBm (tt) | -2.80 dBm | | iip3 |
+| Supply rejection at 100 MHz | at least 20 dB (24) | 56.45 dB | 54.84 dB (ss_hot) | ripple |
+| Supply rejection at 1 GHz | at least 20 dB (24) | 35.63 dB | 34.03 dB (ss_hot) | ripple |
+| Calibrated code against AC best code | at most 1 LSB | 0 (code 3) | 1 LSB (ff_cold, code 4 against 5) | calibration |
+| Power after calibration | at most 10.5 mW (tt) | 7.55 mW | 8.51 mW (ff_hot) | calibration |
+| S21 of the core alone at 3.55 GHz | at least 12 dB | 15.90 dB | 15.12 dB (ss_hot) | core (rf_core.toml) |
+
+The design review's own rows are listed in the following table, with the
+same runs behind them.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| S21 at 3.55 GHz | at least 12 dB | 14.62 dB | 14.00 dB (ss_hot) | rf |
-| S21 at 3.3 GHz | at least 9 dB | 13.54 dB | 13.13 dB (ss_hot) | rf |
-| S21 at 3.8 GHz | at least 9 dB | 13.08 dB | 12.46 dB (ss_hot) | rf |
-| Noise figure at 3.55 GHz | at most 4.0 dB (stretch 3.0) | 1.41 dB | 1.73 dB (ss_hot) | rf |
-| Worst S11, 3.3 to 3.8 GHz | at most -9 dB (stretch -12) | -12.17 dB | -9.93 dB (ss_hot) | rf |
-| Least mu, 0.1 to 20 GHz, all codes | at least 1 | 1.00002 | 1.00002 | rf |
-| Two-tone IIP3 | at least -12 dBm (tt) | -6.5 dBm | | iip3 |
-| Supply rejection at 100 MHz | at least 20 dB | 55.0 dB | 53.6 dB (ss_hot) | ripple |
-| Supply rejection at 1 GHz | at least 20 dB | 34.2 dB | 32.8 dB (ss_hot) | ripple |
-| Calibrated code against AC best code | at most 1 LSB | 0 (code 3) | 0 at every corner | calibration |
-| Calibrated code with mismatch, 5 samples at tt | at most 1 LSB | 0 to 1 LSB | | calibration |
-| Power after calibration | at most 10.5 mW (tt) | 7.60 mW | 8.62 mW (ff_hot) | calibration |
+| S11 with 30 fF more on M1's gate | at most -10 dB | -9.78 dB | -8.17 dB (ss_hot), open item | rf |
+| S21 lost to the disabled detector | at most 0.2 dB | 0.007 dB | 0.025 dB (ss_hot) | detector_off |
+| Tank shift when the detector turns off | at most 0.2 LSB | 0.043 LSB | 0.052 LSB (ff_cold) | detector_off |
+| Clamp loop phase margin | at least 45 degrees | 68.6 | 66.5 (ff_hot) | detector_loop |
+| Clamp loop gain margin | at least 10 dB | 16.3 dB | 15.8 dB (ff_hot) | detector_loop |
+| Detector bias settled after det_en | at most 320 ns | 65 ns | 79 ns (ss_hot) | detector_start |
+| Comparator offset, 3 sigma over 30 samples at tt | at most 3 mV | 2.49 mV | | comparator_offset |
+| Deciding difference | at least 6.5 mV | 14.73 mV | 11.60 mV (ff_hot) | calibration |
+| Hand-over shift of the tank | | 0.033 LSB | 0.047 LSB (ff_cold) | calibration |
+| Whole-circuit transient CPU time | target 720 s | 1207 s | 1274 s (ff_hot) | calibration |
 
 RF figures after calibration are the worst over the code that maximises S21
 at 3.55 GHz and its two neighbours, and mu is the least over all eight codes.
-The least mu lies at 0.1 GHz, where the series output capacitor makes the
-amplifier nearly lossless, so its margin is thin. The figures that the
-design review asked for are printed by `signoff run`, and the items still open
-are in `signoff/pending`.
+The drawn core measures 241.6 by 154.5 um, and its layout script prints the
+kit-rule margins (largest distance from N+ to a substrate tie 2.28 um against
+20 um). The items still open are in `signoff/pending`.
 
 ## 3 Use
 
@@ -76,8 +94,14 @@ bash .ci/run
 ```
 
 Both commands install what they need (the Python packages pinned in
-`requirements.txt`). ngspice, xschem, Icarus Verilog and the IHP SG13G2 PDK
-under `$PDK_ROOT` come with the machine.
+`requirements.txt`). ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout
+and the IHP SG13G2 PDK under `$PDK_ROOT` come with the machine.
+
+The drawn core is built by `make layout` (Magic, `layout/rf_core.tcl`, into
+`build/gds/rf_core.gds`) and extracted by `make extract`. The runs at the
+crossings of the supply, temperature and process ranges are outside CI and
+are made by `make crossings`, which writes their table into the design
+notes.
 
 ## 4 Files
 
@@ -90,6 +114,8 @@ The sources are laid out as follows.
 | `rtl/` | search logic and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and their post-processing |
 | `python/crux_measure/` | measurement code (S-parameters, noise figure, mu, IIP3, supply rejection, calibration figures) |
+| `layout/` | Magic Tcl script of rf_core, the EXTBlock step and the finger merge of its extraction |
 | `tests/` | unit tests, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `signoff/` | sign-off configurations of crux_tune and of the drawn rf_core, the locked limits and the open items |
+| `crossings/` | corners at the crossings of the ranges, run outside CI, and the writer of their table |
 | `doc/` | design review and design notes |
