@@ -326,8 +326,9 @@ Magic writes every MOS finger as a device of its own. On the first drawn
 core the transient on that netlist had not finished after 24.8 CPU minutes,
 and the rf bench gave 14.39 dB of S21 at tt against 15.69 dB with the
 fingers merged (``signoff sim signoff/crux_tune.toml rf --corner tt``, both
-extracted). The kit's card divides the fringe capacitance cfrw by ng, so a
-finger simulated alone carries a whole fringe. The benches run on
+extracted). The kit's model card scales some parameters with ng (its fringe
+capacitance cfrw is divided by ng), which is the likely cause, though the
+difference was not traced parameter by parameter. The benches run on
 ``layout/merge_fingers.py``'s copy, which merges fingers with equal model,
 gate, bulk, size and source/drain nets into one device with ng fingers and
 their junction areas, as the schematic's ng does, and keeps every extracted
