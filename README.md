@@ -62,7 +62,7 @@ same runs behind them.
 | Comparator offset, 3 sigma over 30 samples at tt | at most 3 mV | 2.49 mV | | comparator_offset |
 | Deciding difference | at least 6.5 mV | 14.73 mV | 11.60 mV (ff_hot) | calibration |
 | Hand-over shift of the tank | | 0.033 LSB | 0.047 LSB (ff_cold) | calibration |
-| Whole-circuit transient CPU time | target 720 s | 1207 s | 1274 s (ff_hot) | calibration |
+| Whole-circuit transient CPU time | target 720 s | 1027 to 1111 s over the ten runs of `bash .ci/run` | | calibration |
 
 RF figures after calibration are the worst over the code that maximises S21
 at 3.55 GHz and its two neighbours, and mu is the least over all eight codes.
