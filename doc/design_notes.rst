@@ -359,7 +359,11 @@ renames probes inside v() for an extracted netlist, but not the nodes of a
 bench's own elements, so the schematic name left the load floating on the
 extracted core and the operating point failed. The bench names the
 extracted net, so the row c1_s11_gate30 adds 30 fF on top of the drawn
-wiring.
+wiring. With Lg at 4.2, 4.3 and 4.4 nH it gave -8.87, -8.52 and -8.17 dB at
+ss_hot, against -10 dB, and on the schematic with 4.4 nH -9.32 dB
+(``signoff sim signoff/crux_tune.toml rf``, with ``--schematic`` for the
+last). Lg stays at 4.4 nH, which gives the locked s11_band row its best
+worst corner, and the row is listed as an open item.
 
 1.40 Noise source at 317 K
 --------------------------
