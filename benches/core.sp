@@ -22,7 +22,7 @@ iref       vdd iref           100u
 * ------------------------------------------------------------------------------
 * Core with its coils, pads and ESD
 * ------------------------------------------------------------------------------
-* Ls and Ld are those of the analog top.
+* Ls, Ld and the estimated wiring to them are those of the analog top.
 
 xpadin     rfin 0             cparasitic C=30f
 xesdp4     vdd rfin 0         diodevdd_4kv
@@ -33,6 +33,8 @@ xesdn2     vdd rfin 0         diodevss_2kv
 xcore      rfin src drain rfout iref bank0 bank1 bank2 vdd 0 rf_core
 xls        src 0              coil l=1.0n q=15
 xld        vdd drain          coil l=3.04n q=12
+xwiresrc   src 0              cparasitic C=10f
+xwiredrain drain 0            cparasitic C=10f
 xpadout    rfout 0            cparasitic C=30f
 
 * Next stage: the detector as calibration leaves it, disabled

@@ -27,7 +27,8 @@
 vdd        vdd 0              pwl(0 0 {ramp} {vdd})
 rtank      vdd drain          300
 
-benable    en_in 0            v = v(vdd) * min(max((time - enable) / edge, 0), 1)
+benable    en_source 0        v = v(vdd) * min(max((time - enable) / edge, 0), 1)
+renable    en_source en_in    100
 rreset     rst_in 0           100
 rpresent   present_in 0       100
 rbest      best_in 0          100

@@ -54,10 +54,10 @@ xdut       rfin rfout iref code0 code1 code2 det_en det_rst samp_present samp_be
 * ------------------------------------------------------------------------------
 * Extra load on M1's gate
 * ------------------------------------------------------------------------------
-* A kit wire load reaches into the core by its hierarchical node name. It is
-* negligible in the main sweep and 30 fF in the last one, which stands in for
-* the drawn core's gate wiring. A misspelt name leaves the load on a floating
-* node, which stops the operating point.
+* A kit wire load reaches into the extracted core by the gate's net name. It
+* is negligible in the main sweep and 30 fF in the last one, on top of the
+* drawn gate wiring. A misspelt name leaves the load on a floating node,
+* which stops the operating point.
 
 .param gate_extra = 1e-18
 xgate      xdut.xrf.x1_g 0     cparasitic C={gate_extra}

@@ -25,6 +25,10 @@ xrf        rfin src drain rfout iref bank0 bank1 bank2 vdd vss rf_core
 xls        src vss coil l=1.0n q=15
 xld        vdd drain coil l=3.04n q=12
 
+* Wiring outside the drawn core, estimated
+xwiresrc   src vss   cparasitic C=10f
+xwiredrain drain vss cparasitic C=10f
+
 * RF output pad
 xpadout    rfout vss cparasitic C=30f
 

@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} -50 230 0 0 {name=l8 sig_type=std_logic lab=src}
 T {Cex 95 fF sets the reactance that Lg tunes out. Re Zin at the pad
 stays at 30 to 33 ohm for Cex of 0 to 200 fF, while Im Zin moves
 by 15 ohm from 0 to 95 fF. Without Cex the worst in-band S11
-rises to -8.3 to -8.7 dB at the five corners.} -10 150 0 0 0.2 0.2 {}
+of the extracted core rises to about -7 dB at every corner.} -10 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M1 l=0.13u w=185u ng=74 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 170 2 0 {name=l9 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 130 200 0 0 {name=l10 sig_type=std_logic lab=g}
