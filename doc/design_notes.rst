@@ -9,13 +9,16 @@ crux_tune design notes
 1 Failures and fixes
 ====================
 
-Each entry below is a failure met while the first circuit was built, with its
-cause and the fix that is now in the design. Unless an entry names a bench,
-its figures come from plain ngspice runs of draft netlists of that one cell
-(transistors and kit passives, schematic level, no layout) at tt, made while
-the cell was sized and not kept. Figures that name a bench come from
-``signoff sim signoff/crux_tune.toml BENCH --corner CORNER`` on the committed
-schematics. None is from the model or from an extracted layout.
+Each entry below is a failure met while the circuit was built, with its cause
+and the fix that is now in the design. Entries 1.1 to 1.26 were met on the
+first circuit, before the core was drawn, and 1.27 onwards while the core was
+resized, drawn and extracted. Unless an entry names a bench or an extracted
+netlist, its figures come from plain ngspice runs of draft netlists (one cell,
+or the analog top where the entry says so; transistors and kit passives,
+schematic level) at the corners it names, made while sizing and not kept.
+Figures that name a bench come from ``signoff sim signoff/crux_tune.toml
+BENCH --corner CORNER``, on the schematics up to 1.26 and from 1.27 on the
+schematic or the extracted core as each entry says. None is from the model.
 
 1.1 Tank bank off-state bias drew current
 -----------------------------------------
@@ -372,6 +375,16 @@ The rf bench's source resistor had temp=16.85, which ngspice 45 reads
 relative to tnom, so its noise temperature was 317 K at every corner and the
 noise figure read about 0.3 dB high. temp=-10.15 gives 290 K, which a unit
 test of the lone resistor at -20, 27 and 85 C holds to 1 K.
+
+1.41 Wiring outside the drawn core lost its estimate
+---------------------------------------------------
+
+The estimated wire loads of the source and drain wiring to Ls and Ld sat in
+lna_core, so they went with the cell's own loads when the core was drawn,
+and no estimate remained for the wiring outside rf_core. crux_tune.spice and
+the core bench now hold 10 fF on each of src and drain. On the extracted core
+this moves the worst in-band S11 from -10.10 to -10.26 dB and c1_s11_gate30
+from -8.17 to -8.29 dB at ss_hot (``signoff sim signoff/crux_tune.toml rf``).
 
 2 Simulation cost
 =================

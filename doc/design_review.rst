@@ -150,8 +150,8 @@ C2, P4 and P5 concern the logic and the model, which are not built yet.
      - serious
      - See P1.
      - fault ``no_cex`` (spec:s11_band); row ``c1_s11_gate30``
-       (rf.s11_gate30_db, 30 fF more on the gate); the Re(Zin) sweep in the
-       design notes
+       (rf.s11_gate30_db, 30 fF more on the gate, an open item); the Re(Zin)
+       sweep in the design notes
    * - C2
      - The search logic releases its reset with no synchroniser and sets
        det_en in one state only, so a reset skew can leave the detector off
@@ -197,8 +197,11 @@ C2, P4 and P5 concern the logic and the model, which are not built yet.
      - The input resistance over C1 = Cgs + Cex peaks at gm·Ls/(4·Cp). The
        first circuit sat at that peak, so no Cex reached 50 ohm.
      - serious
-     - Raise gm·Ls/Cp at the worst corner, then narrow M1 and size Cex on the
-       rising side.
+     - The planned fix, a larger Ls and a narrower M1 with Cex on the rising
+       side, did not raise the real part in simulation (31 to 33 ohm at the
+       pad for any Cex, M1 width or Ls). Cex sets the gate branch's
+       reactance that Lg tunes out, Cdc grew to 4 pF and vcas to 0.94 of the
+       supply, and without Cex the match fails at every corner.
      - as C1
    * - P2
      - The deciding difference needs 9.4 mV against the measured offset, and
@@ -228,6 +231,13 @@ C2, P4 and P5 concern the logic and the model, which are not built yet.
      - serious
      - The model takes its small-signal description at rf_core's ports.
      - not built yet (model)
+   * - —
+     - The clamp amplifier's stability and the detector bias's start-up were
+       found sound by hand but had no rows.
+     - none
+     - Benches of their own.
+     - rows ``clamp_phase_margin``, ``clamp_gain_margin`` (detector_loop) and
+       ``bias_start_*``, ``bias_settle_*`` (detector_start), every corner
    * - —
      - mu passed by 2e-5 at 0.1 GHz, where the series output capacitor left
        port 2 lossless.
