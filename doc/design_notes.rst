@@ -464,14 +464,14 @@ the trapezoidal rule, all from the error control.
 2.3 Sign-off of the drawn core
 ------------------------------
 
-In ``bash .ci/run`` on a fresh clone with an empty HOME, on 8 cores, the ten
-whole-circuit transients on the resized, drawn core (five corners and five
-mismatch samples at tt) took 1027 to 1111 s of CPU time each
+In ``bash .ci/run`` on a fresh clone of commit e64d484 with an empty HOME, on
+8 cores, the ten whole-circuit transients on the resized, drawn core (five
+corners and five mismatch samples at tt) took 969 to 1071 s of CPU time each
 (calibration.transient_cpu_s). The spec check of ``signoff run
-signoff/crux_tune.toml`` took 2143 s, the configuration of the drawn core
-about a minute, and the whole CI run 36 minutes, against the 30 minutes
-aimed at. The ten transients still make two waves on 8 cores, and a machine
-with 2 cores would need about 95 minutes for them.
+signoff/crux_tune.toml`` took 1919 s, the configuration of the drawn core
+about a minute, and the whole CI run 33 minutes, against the 30 minutes aimed
+at. The ten transients still make two waves on 8 cores, and a machine with 2
+cores would need about 90 minutes for them.
 
 3 What sets the input resistance
 ================================

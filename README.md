@@ -28,41 +28,43 @@ The figures below come from ngspice runs of the whole analog top with the
 drawn core extracted (rf_core from its layout, with the MOS fingers merged as
 the schematic's ng does) and the detector, hold pair and comparator as
 schematics with estimated wire loads. Each was made by
-`signoff sim signoff/crux_tune.toml BENCH --corner CORNER` on the committed
-design, and `signoff run` in CI repeats them. The model is not built yet. The
+`signoff run` in `bash .ci/run` on a fresh clone of commit e64d484 (the
+same figures come from `signoff sim signoff/crux_tune.toml BENCH --corner
+CORNER`). The model is not built yet. The
 worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold. The
 stretch targets are printed by `signoff run` as stretch rows and gate nothing.
 
 | Row | Limit (target) | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| S21 at 3.55 GHz | at least 12 dB (13.5) | 15.89 dB | 15.12 dB (ss_hot) | rf |
-| S21 at 3.3 GHz | at least 9 dB (9.9) | 14.12 dB | 13.63 dB (ff_hot) | rf |
-| S21 at 3.8 GHz | at least 9 dB (9.9) | 14.30 dB | 13.53 dB (ss_hot) | rf |
+| S21 at 3.55 GHz | at least 12 dB (13.5) | 15.93 dB | 15.11 dB (ss_hot) | rf |
+| S21 at 3.3 GHz | at least 9 dB (9.9) | 14.35 dB | 13.85 dB (ff_hot) | rf |
+| S21 at 3.8 GHz | at least 9 dB (9.9) | 14.05 dB | 13.28 dB (ss_hot) | rf |
 | Noise figure at 3.55 GHz | at most 4.0 dB (3.6, stretch 3.0 at tt) | 1.08 dB | 1.38 dB (ss_hot) | rf |
-| Worst S11, 3.3 to 3.8 GHz | at most -9 dB (-10, stretch -12 at tt) | -10.91 dB | -10.10 dB (ss_hot) | rf |
-| Least mu, 0.1 to 20 GHz, all codes | at least 1 | 1.0113 | 1.0087 (ss_cold) | rf |
+| Worst S11, 3.3 to 3.8 GHz | at most -9 dB (-10, stretch -12 at tt) | -10.98 dB | -10.26 dB (ss_hot) | rf |
+| Least mu, 0.1 to 20 GHz, all codes | at least 1 | 1.0112 | 1.0086 (ss_cold) | rf |
 | Two-tone IIP3 | at least -12 dBm (tt) | -2.80 dBm | | iip3 |
-| Supply rejection at 100 MHz | at least 20 dB (24) | 56.45 dB | 54.84 dB (ss_hot) | ripple |
-| Supply rejection at 1 GHz | at least 20 dB (24) | 35.63 dB | 34.03 dB (ss_hot) | ripple |
-| Calibrated code against AC best code | at most 1 LSB | 0 (code 3) | 1 LSB (ff_cold, code 4 against 5) | calibration |
+| Supply rejection at 100 MHz | at least 20 dB (24) | 56.46 dB | 54.85 dB (ss_hot) | ripple |
+| Supply rejection at 1 GHz | at least 20 dB (24) | 35.62 dB | 34.03 dB (ss_hot) | ripple |
+| Calibrated code against AC best code | at most 1 LSB | 0 (code 3) | 0 at every corner | calibration |
+| Calibrated code with mismatch, 5 samples at tt | at most 1 LSB | 0 in every sample | | calibration |
 | Power after calibration | at most 10.5 mW (tt) | 7.55 mW | 8.51 mW (ff_hot) | calibration |
-| S21 of the core alone at 3.55 GHz | at least 12 dB | 15.90 dB | 15.12 dB (ss_hot) | core (rf_core.toml) |
+| S21 of the core alone at 3.55 GHz | at least 12 dB | 15.93 dB | 15.11 dB (ss_hot) | core (rf_core.toml) |
 
 The design review's own rows are listed in the following table, with the
-same runs behind them.
+same run behind them.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| S11 with 30 fF more on M1's gate | at most -10 dB | -9.78 dB | -8.17 dB (ss_hot), open item | rf |
-| S21 lost to the disabled detector | at most 0.2 dB | 0.007 dB | 0.025 dB (ss_hot) | detector_off |
-| Tank shift when the detector turns off | at most 0.2 LSB | 0.043 LSB | 0.052 LSB (ff_cold) | detector_off |
+| S11 with 30 fF more on M1's gate | at most -10 dB | -9.94 dB | -8.29 dB (ss_hot), open item | rf |
+| S21 lost to the disabled detector | at most 0.2 dB | 0.011 dB | 0.027 dB (ss_hot) | detector_off |
+| Tank shift when the detector turns off | at most 0.2 LSB | 0.042 LSB | 0.052 LSB (ff_cold) | detector_off |
 | Clamp loop phase margin | at least 45 degrees | 68.6 | 66.5 (ff_hot) | detector_loop |
 | Clamp loop gain margin | at least 10 dB | 16.3 dB | 15.8 dB (ff_hot) | detector_loop |
-| Detector bias settled after det_en | at most 320 ns | 65 ns | 79 ns (ss_hot) | detector_start |
+| Detector bias settled after det_en | at most 320 ns | 66 ns | 79 ns (ss_cold) | detector_start |
 | Comparator offset, 3 sigma over 30 samples at tt | at most 3 mV | 2.49 mV | | comparator_offset |
-| Deciding difference | at least 6.5 mV | 14.73 mV | 11.60 mV (ff_hot) | calibration |
+| Deciding difference | at least 6.5 mV | 9.68 mV | 9.07 mV (ss_hot) | calibration |
 | Hand-over shift of the tank | | 0.033 LSB | 0.047 LSB (ff_cold) | calibration |
-| Whole-circuit transient CPU time | target 720 s | 1027 to 1111 s over the ten runs of `bash .ci/run` | | calibration |
+| Whole-circuit transient CPU time | target 720 s | 1013 s | 1071 s (ff_cold) | calibration |
 
 RF figures after calibration are the worst over the code that maximises S21
 at 3.55 GHz and its two neighbours, and mu is the least over all eight codes.
