@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS    := lna_core lna_bias tank_bank rf_core peak_detector hold_pair strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout extract setup calibrate test signoff crossings clean
+.PHONY: all netlists logic layout extract setup calibrate test signoff crossings touchstone datasheet clean
 
 all: netlists logic layout extract
 
@@ -87,6 +87,18 @@ crossings: all setup
 	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS_SENSOR) --samples 0 -j 4; \
 	done
 	$(PYTHON) crossings/table.py rf det_hold detector_loop detector_start detector_off
+
+# Touchstone files after calibration, every corner
+touchstone: all setup
+	signoff sim signoff/crux_tune.toml rf --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j 5
+	PYTHONPATH=python $(PYTHON) python/crux_measure/touchstone.py build/signoff/crux_tune.sim.rf/spec/rf build/touchstone
+
+# Datasheet curves from the typical corner
+datasheet: all setup
+	signoff sim signoff/crux_tune.toml rf --corner tt --samples 0
+	signoff sim signoff/crux_tune.toml calibration --corner tt --samples 0
+	$(PYTHON) doc/curves.py
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/rf_core.gds doc/figures/layout.png
 
 clean:
 	rm -rf build

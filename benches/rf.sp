@@ -91,7 +91,8 @@ foreach code 0 1 2 3 4 5 6 7
 
   alter vport1 z0 = 1m
   alter rsource resistance = 50
-  noise v(rfout) vport1 lin 1 3.55e9 3.55e9
+  noise v(rfout) vport1 lin 11 3.3e9 3.8e9
+  setplot previous
   wrdata rf_noise_{$code}.txt inoise_spectrum
   destroy all
 end

@@ -33,9 +33,10 @@ def gate30_worst_db(folder, code):
 
 def noise_figure(folder, code):
     data = ngspice_data.read_columns(folder / f"rf_noise_{code}.txt", required=("frequency", "inoise_spectrum"))
-    if len(data["frequency"]) != 1 or abs(data["frequency"][0] - 3.55e9) > 1:
-        raise MeasurementError(f"rf_noise_{code}.txt does not hold the single point at 3.55 GHz")
-    return noise.noise_figure_db(data["inoise_spectrum"][0])
+    at = np.flatnonzero(np.abs(data["frequency"] - 3.55e9) < 1)
+    if at.size != 1:
+        raise MeasurementError(f"rf_noise_{code}.txt does not hold a point at 3.55 GHz")
+    return noise.noise_figure_db(data["inoise_spectrum"][at[0]])
 
 
 def main():
