@@ -2,8 +2,6 @@
 # ------------------------------------------------------------------------------
 # run.py - cal_search through the stock OpenROAD flow
 # ------------------------------------------------------------------------------
-# Usage: python3 flow/run.py [FOLDER]. Without FOLDER the flow runs in
-# $SIGNOFF_DIR. Figures are printed as name = number.
 
 import json
 import os

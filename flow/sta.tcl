@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------
 # sta.tcl - routed timing of cal_search at one corner
 # ------------------------------------------------------------------------------
-# Run as: openroad -exit sta.tcl, with CORNER, LIB_FILES, ODB, SDC, SPEF and
-# REPORT in the environment.
 
 foreach lib $::env(LIB_FILES) {
   read_liberty $lib
