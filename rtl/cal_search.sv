@@ -39,6 +39,8 @@ module cal_search (
     localparam logic [2:0] CODE_LAST    = 3'd7;
 
     state_t     state;
+    logic [1:0] reset_sync;
+    logic       search_rst_n;
     logic [4:0] count;
     logic [2:0] best;
     logic       present_on, present_keep;
@@ -54,12 +56,30 @@ module cal_search (
     assign cmp_clk      = strobe_on & strobe_keep;
 
     // -------------------------------------------------------------------------
+    // Reset synchroniser
+    // -------------------------------------------------------------------------
+    // rst_n resets every flop at once and is released on the second rising
+    // edge, so every flop of the sequence leaves reset in the same cycle.
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign search_rst_n = reset_sync[1];
+
+    // -------------------------------------------------------------------------
     // Sequence on the rising edge
     // -------------------------------------------------------------------------
     // count is the number of rising edges since the state was entered.
+    // det_en is registered from the state entered on every edge, so it is
+    // high exactly from the wait to the last comparison and a missed edge
+    // cannot leave it low for the rest of the search.
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge search_rst_n) begin
+        if (!search_rst_n) begin
             state      <= IDLE;
             count      <= '0;
             code       <= '0;
@@ -81,6 +101,7 @@ module cal_search (
                 end
 
                 SETTLE: begin
+                    det_en <= 1'b1;
                     if (count == SETTLE_LAST) begin
                         code       <= '0;
                         det_rst    <= 1'b1;
@@ -91,6 +112,7 @@ module cal_search (
                 end
 
                 PRESENT: begin
+                    det_en <= 1'b1;
                     if (count == RESET_LAST)
                         det_rst <= 1'b0;
 
@@ -112,6 +134,7 @@ module cal_search (
                 end
 
                 BEST: begin
+                    det_en <= 1'b1;
                     if (count == RESET_LAST)
                         det_rst <= 1'b0;
 
@@ -120,13 +143,17 @@ module cal_search (
                 end
 
                 APPLY: begin
+                    det_en <= 1'b0;
                     if (count == APPLY_LAST) begin
                         done  <= 1'b1;
                         state <= FINISHED;
                     end
                 end
 
-                default: count <= count;
+                default: begin
+                    det_en <= 1'b0;
+                    count  <= count;
+                end
             endcase
 
             // Next code, or the best one after the last
@@ -151,8 +178,8 @@ module cal_search (
     // Falling-edge ends of the hold switches and the strobe
     // -------------------------------------------------------------------------
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge search_rst_n) begin
+        if (!search_rst_n) begin
             present_keep <= 1'b1;
             best_keep    <= 1'b1;
             strobe_keep  <= 1'b1;
