@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS    := lna_core lna_bias tank_bank rf_core peak_detector hold_pair strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout extract setup calibrate test signoff crossings clean
+.PHONY: all netlists logic level-tables layout extract setup calibrate test signoff crossings clean
 
 all: netlists logic layout extract
 
@@ -56,6 +56,10 @@ logic: build/logic/cal_search.vvp
 build/logic/cal_search.vvp: rtl/cal_search.sv rtl/cal_search_cosim.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -Wall -s cal_search_cosim -o $@ $^
+
+# Level tables of the logic testbench, committed with their generator
+level-tables:
+	PYTHONPATH=python $(PYTHON) -m crux_model.level_tables tests/cases/levels.txt
 
 # Python packages
 setup: build/setup.stamp
