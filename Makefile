@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS    := lna_core lna_bias tank_bank rf_core peak_detector hold_pair strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout extract setup calibrate test signoff crossings flow touchstone datasheet clean
+.PHONY: all netlists logic level-tables layout extract setup calibrate test signoff crossings flow touchstone datasheet clean
 
 all: netlists logic layout extract
 
@@ -61,6 +61,10 @@ build/logic/cal_search.vvp: rtl/cal_search.sv rtl/cal_search_cosim.sv
 # The same script is the flow bench of sign-off.
 flow:
 	$(PYTHON) flow/run.py build/flow
+
+# Level tables of the logic testbench, committed with their generator
+level-tables:
+	PYTHONPATH=python $(PYTHON) -m crux_model.level_tables tests/cases/levels.txt
 
 # Python packages
 setup: build/setup.stamp
