@@ -386,6 +386,50 @@ the core bench now hold 10 fF on each of src and drain. On the extracted core
 this moves the worst in-band S11 from -10.10 to -10.26 dB and c1_s11_gate30
 from -8.17 to -8.29 dB at ss_hot (``signoff sim signoff/crux_tune.toml rf``).
 
+1.42 Reset released without a synchroniser
+-----------------------------------------
+
+cal_search released its asynchronous reset straight into every flop and set
+det_en only on leaving IDLE, so a skewed release could start the search with
+the detector off. rst_n now releases a two-flop synchroniser whose output
+resets every flop of the sequence, and det_en is written on every rising
+edge from the state, so a missed edge corrects itself within the 32-cycle
+wait. The worst search grows from 204 to 206 cycles. The whole-circuit
+transient at tt still finds code 3, the AC best code, with a deciding
+difference of 9.68 mV (``signoff sim signoff/crux_tune.toml calibration
+--corner tt --samples 0``).
+
+1.43 Momentary unknowns counted by the reset test
+-------------------------------------------------
+
+The first reset test read the outputs in the same time step in which the
+flops were updating, and counted three zero-width unknowns on samp_present,
+samp_best and cmp_clk. The outputs are now read 1 ps after they move.
+
+1.44 Level tables rounded after the search
+------------------------------------------
+
+The level-table generator ran the search on values that could differ by one
+unit in the last place from those written, which could flip a tie. It now
+searches the values exactly as written.
+
+1.45 Output budget of the flow
+------------------------------
+
+With each output asked to settle within 1 ns of its launching edge, setup at
+the slow corner was -0.08 ns and the flow could not repair it (RSZ-0062). The
+falling-edge flop to samp_present alone takes about 0.88 ns. The budget is
+1.5 ns, which still leaves 3.5 ns between half-cycle steps. The 4 ns switch
+gap of row r4_switch_gap is judged in the whole-circuit transient, not by
+the flow.
+
+1.46 Power read from a timing header
+------------------------------------
+
+The flow report reader first found six sections headed 'Corner: slow',
+because timing paths carry that line as well. It now reads only the power
+report's section, and a unit test places a path header ahead of it.
+
 2 Simulation cost
 =================
 
