@@ -1,0 +1,227 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model.py - Python model of crux_tune against its transistors
+# ------------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from crux_measure import MeasurementError, codes, noise, sparameters  # noqa: E402
+from crux_model import ModelError, netlist, ngspice  # noqa: E402
+from crux_model.detector import DetectorTable, table_amplitudes  # noqa: E402
+from crux_model.lna import RF_PORTS, amplifier, drain_amplitude, gain_and_noise  # noqa: E402
+from crux_model.search import CODES, code_error, search  # noqa: E402
+
+STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+BAND = np.linspace(3.3e9, 3.8e9, 11)
+CENTRE = 5
+TONE_DBM = -30.0
+
+
+def fail(message):
+    print(f"model: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+class Decks:
+    """Decks built from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and a body in benches/, one ngspice run each."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.seconds = {}
+
+    def run(self, name, lines=(), includes=()):
+        body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
+        text = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{STDCELLS}"']
+        text += [f'.include "{path}"' for path in includes]
+        text += list(lines)
+        (self.folder / f"{name}.sp").write_text("\n".join(text) + "\n" + body + "\n.end\n")
+        before = _children_cpu()
+        with open(self.folder / f"{name}.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+        self.seconds[name] = _children_cpu() - before
+        log = (self.folder / f"{name}.log").read_text(errors="replace")
+        if done.returncode:
+            fail(f"ngspice exited with {done.returncode} in {name}; see {self.folder / name}.log")
+        if found := ngspice.failures(log):
+            fail(f"ngspice failed in {name}: {found}; see {self.folder / name}.log")
+        return log
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def local_top(folder):
+    """Copy of crux_tune that takes its leaves from $SIGNOFF_NETLIST alone."""
+    leaves = re.compile(r"(?im)^\.include\s+\S*build/netlist/\S+\n")
+    text = leaves.sub("", (ROOT / "netlist/crux_tune.spice").read_text())
+    text = text.replace(".include coil.spice", f'.include "{ROOT / "netlist/coil.spice"}"')
+    (folder / "crux_tune.spice").write_text(text)
+    return folder / "crux_tune.spice"
+
+
+def band_matrix(path, name, size):
+    """A matrix of size ports over the band from a wrdata file of the core or loads deck."""
+    wanted = [f"{name}_{row}_{column}" for row in range(1, size + 1) for column in range(1, size + 1)]
+    vectors = ngspice.read_wrdata(path, required=["frequency", *wanted])
+    if vectors["frequency"].shape != BAND.shape or np.max(np.abs(vectors["frequency"] - BAND)) > 1:
+        raise ModelError(f"{path}: the frequencies are not the band's {len(BAND)} points")
+    return np.stack([vectors[key] for key in wanted], axis=1).reshape(len(BAND), size, size)
+
+
+def coils(top, board, coil_text):
+    """Ls and Ld of crux_tune and Lg of the board, from l and q through the coil model."""
+    series = netlist.coil_model(coil_text)
+    found = netlist.coil_instances(top, "crux_tune")
+    ports = netlist.subckt(board, "input_coil")[0][2:4]
+    for name, coil in netlist.coil_instances(board, "input_coil").items():
+        coil["nodes"] = [{ports[0].lower(): "feed", ports[1].lower(): "rfin"}[node] for node in coil["nodes"]]
+        found[name] = coil
+    for coil in found.values():
+        coil["inductance"], coil["resistance"] = series(coil["l"], coil["q"])
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Transistor reference
+# ------------------------------------------------------------------------------
+
+def reference(decks, folder, top_path):
+    decks.run("model_reference", includes=[top_path, ROOT / "netlist/board.spice"])
+    networks, figures = [], []
+    for code in range(CODES):
+        wave = ngspice.read_wrdata(folder / f"model_reference_{code}.txt", required=("frequency", "s_1_1", "s_2_1", "s_1_2", "s_2_2"))
+        networks.append(sparameters.two_port(wave["frequency"], wave["s_1_1"], wave["s_2_1"], wave["s_1_2"], wave["s_2_2"]))
+        spot = ngspice.read_wrdata(folder / f"model_reference_noise_{code}.txt", required=("frequency", "inoise_spectrum"))
+        if spot["frequency"].shape != (1,) or abs(spot["frequency"][0] - BAND[CENTRE]) > 1:
+            raise ModelError(f"model_reference_noise_{code}.txt does not hold the one point at 3.55 GHz")
+        figures.append(noise.noise_figure_db(spot["inoise_spectrum"][0]))
+    return networks, np.array(figures)
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    decks = Decks(folder)
+    top_path = local_top(folder)
+    top = (ROOT / "netlist/crux_tune.spice").read_text()
+    board = (ROOT / "netlist/board.spice").read_text()
+    coil = coils(top, board, (ROOT / "netlist/coil.spice").read_text())
+
+    # Core at its ports
+    source_coil = next(item for item in coil.values() if "src" in item["nodes"])
+    drain_coil = next(item for item in coil.values() if "drain" in item["nodes"])
+    log = decks.run("model_core", [f".param src_ohm = {source_coil['resistance']:.6g}",
+                                   f".param drain_ohm = {drain_coil['resistance']:.6g}",
+                                   netlist.instance_of(top, "rf_core")])
+    src_dc, drain_dc = ngspice.rows(log, "core_bias", 2)[0]
+    core = [(band_matrix(folder / f"model_core_{code}.txt", "y", 4), band_matrix(folder / f"model_core_{code}.txt", "cy", 4))
+            for code in range(CODES)]
+
+    # Loads on the RF nets, detector off and on
+    blocks = netlist.rf_loads(top) + [netlist.instance_of(top, "peak_detector"), netlist.instance_of(top, "hold_pair")]
+    decks.run("model_loads", [f".param src_dc = {src_dc:.6g}", f".param drain_dc = {drain_dc:.6g}", *blocks])
+    loads = [(band_matrix(folder / f"model_loads_{state}.txt", "y", 4), band_matrix(folder / f"model_loads_{state}.txt", "cy", 4))
+             for state in (0, 1)]
+
+    # Gain, match and noise after calibration, and the drain during the search
+    model_networks, model_nf, drain = [], [], []
+    for code in range(CODES):
+        network, figure = gain_and_noise(amplifier(BAND, core[code], loads[0], coil, kelvin))
+        model_networks.append(network)
+        model_nf.append(figure[CENTRE])
+        drain.append(drain_amplitude(amplifier(BAND, core[code], loads[1], coil, kelvin), TONE_DBM)[CENTRE])
+    drain = np.array(drain)
+
+    # Transistors
+    networks, transistor_nf = reference(decks, folder, top_path)
+    transistor_s21 = [sparameters.db_at(item, BAND[CENTRE], 2, 1) for item in networks]
+    model_s21 = [sparameters.db_at(item, BAND[CENTRE], 2, 1) for item in model_networks]
+    best = codes.best_code(transistor_s21)
+    transistor_s11 = sparameters.worst_db(networks[best], BAND[0], BAND[-1], 1, 1)
+    model_s11 = sparameters.worst_db(model_networks[best], BAND[0], BAND[-1], 1, 1)
+
+    # Detector table and hold error
+    amplitudes = table_amplitudes(drain)
+    last = int(np.argmin(np.abs(amplitudes - drain.max())))
+    order = [index for index in range(len(amplitudes)) if index != last] + [last]
+    log = decks.run("model_detector", [f".param drain_dc = {drain_dc:.6g}"]
+                    + [f".param amplitude{step + 1} = {amplitudes[index]:.6g}" for step, index in enumerate(order)]
+                    + [netlist.instance_of(top, "peak_detector"), netlist.instance_of(top, "hold_pair")])
+    held = ngspice.measures(log, ["pedestal", *(f"present{step}" for step in range(1, 6)), "best5"])
+    levels_in_order = [held[f"present{step + 1}"] for step in range(len(order))]
+    table = DetectorTable(amplitudes, [levels_in_order[order.index(index)] for index in range(len(amplitudes))], held["pedestal"])
+    best_error = held["best5"] - held["present5"]
+    levels = table(drain)
+
+    # Comparator
+    log = decks.run("model_comparator", [f".param common = {levels.max():.6g}", netlist.instance_of(top, "strongarm")])
+    polarity, trip = ngspice.rows(log, "comparator_row", 2)[0]
+    if polarity not in (1, -1):
+        raise ModelError(f"the comparator's polarity is {polarity}, not 1 or -1")
+
+    # Search
+    # The comparator flips where present - best equals its trip point, and
+    # the search adds its offset to the present level, so offset = -trip.
+    found = search(levels, offset=-trip, best_error=best_error, polarity=int(polarity))
+
+    figures = {
+        "s21_error_db": abs(model_s21[best] - transistor_s21[best]),
+        "cal_error_lsb": code_error(found, best),
+        "nf_error_db": abs(model_nf[best] - transistor_nf[best]),
+        "s11_error_db": abs(model_s11 - transistor_s11),
+        "model_s21_db": model_s21[best],
+        "transistor_s21_db": transistor_s21[best],
+        "model_nf_db": model_nf[best],
+        "transistor_nf_db": transistor_nf[best],
+        "model_s11_band_db": model_s11,
+        "transistor_s11_band_db": transistor_s11,
+        "ac_best_code": best,
+        "model_best_code": codes.best_code(model_s21),
+        "model_code": found,
+        "comparator_offset_mv": trip * 1e3,
+        "comparator_polarity": polarity,
+        "best_error_mv": best_error * 1e3,
+        "pedestal_mv": table.pedestal * 1e3,
+        "detector_power": float(table.exponent(drain.max())),
+    }
+    for code in range(CODES):
+        figures[f"model_s21_code{code}_db"] = model_s21[code]
+        figures[f"transistor_s21_code{code}_db"] = transistor_s21[code]
+    for code in range(CODES):
+        figures[f"drain_code{code}_mv"] = drain[code] * 1e3
+        figures[f"held_code{code}_mv"] = levels[code] * 1e3
+    for name, seconds in decks.seconds.items():
+        figures[f"{name.removeprefix('model_')}_cpu_s"] = seconds
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["model_cpu_s"] = own.ru_utime + own.ru_stime + _children_cpu()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, MeasurementError) as error:
+        fail(str(error))

@@ -1,0 +1,82 @@
+* ------------------------------------------------------------------------------
+* model_detector.sp - held level against drain amplitude, and the best error
+* ------------------------------------------------------------------------------
+* The runner benches/model.py puts the models, cells, the parameters
+* drain_dc and amplitude1 to amplitude5, and the lines of crux_tune that
+* place the detector and the hold pair ahead of this body. The detector
+* starts enabled, and each segment runs one code of the search: reset with
+* the present capacitor joined at edge 0, released at 1, present held at
+* 9.5 and read at 9.9 cycles. The first segment has no tone (the pedestal).
+* The last one wins, so the best capacitor is reset at 11, released at 12
+* and held at 20.5 against the same tone.
+
+.param cycle    = 10n
+.param edge     = 100p
+.param start0   = {cycle}
+.param start1   = {start0 + 12*cycle}
+.param start2   = {start1 + 12*cycle}
+.param start3   = {start2 + 12*cycle}
+.param start4   = {start3 + 12*cycle}
+.param start5   = {start4 + 12*cycle}
+.param stop     = {start5 + 21*cycle}
+
+* ------------------------------------------------------------------------------
+* Tone at the drain
+* ------------------------------------------------------------------------------
+
+vdd        vdd 0          {vdd}
+vvss       vss 0          0
+
+venvelope  envelope 0     pwl(0 0
++                         {start1} 0            {start1+edge} {amplitude1}
++                         {start2} {amplitude1} {start2+edge} {amplitude2}
++                         {start3} {amplitude2} {start3+edge} {amplitude3}
++                         {start4} {amplitude3} {start4+edge} {amplitude4}
++                         {start5} {amplitude4} {start5+edge} {amplitude5})
+btone      drain 0        v = {drain_dc} + v(envelope) * sin(2 * pi * 3.55e9 * time)
+
+* ------------------------------------------------------------------------------
+* Controls
+* ------------------------------------------------------------------------------
+* det_en stays high for the whole run, so it is tied high through a
+* resistor and its stdcell driver is left out to save simulation time.
+
+rdeten     vdd detector_enable 1k
+
+vreset     reset_source 0 pwl(0 0
++                         {start0} 0 {start0+edge} {vdd} {start0+cycle} {vdd} {start0+cycle+edge} 0
++                         {start1} 0 {start1+edge} {vdd} {start1+cycle} {vdd} {start1+cycle+edge} 0
++                         {start2} 0 {start2+edge} {vdd} {start2+cycle} {vdd} {start2+cycle+edge} 0
++                         {start3} 0 {start3+edge} {vdd} {start3+cycle} {vdd} {start3+cycle+edge} 0
++                         {start4} 0 {start4+edge} {vdd} {start4+cycle} {vdd} {start4+cycle+edge} 0
++                         {start5} 0 {start5+edge} {vdd} {start5+cycle} {vdd} {start5+cycle+edge} 0
++                         {start5+11*cycle} 0 {start5+11*cycle+edge} {vdd} {start5+12*cycle} {vdd} {start5+12*cycle+edge} 0)
+
+vpresent   present_source 0 pwl(0 0
++                         {start0} 0 {start0+edge} {vdd} {start0+9.5*cycle} {vdd} {start0+9.5*cycle+edge} 0
++                         {start1} 0 {start1+edge} {vdd} {start1+9.5*cycle} {vdd} {start1+9.5*cycle+edge} 0
++                         {start2} 0 {start2+edge} {vdd} {start2+9.5*cycle} {vdd} {start2+9.5*cycle+edge} 0
++                         {start3} 0 {start3+edge} {vdd} {start3+9.5*cycle} {vdd} {start3+9.5*cycle+edge} 0
++                         {start4} 0 {start4+edge} {vdd} {start4+9.5*cycle} {vdd} {start4+9.5*cycle+edge} 0
++                         {start5} 0 {start5+edge} {vdd} {start5+9.5*cycle} {vdd} {start5+9.5*cycle+edge} 0)
+
+vbest      best_source 0  pwl(0 0
++                         {start5+11*cycle} 0 {start5+11*cycle+edge} {vdd} {start5+20.5*cycle} {vdd} {start5+20.5*cycle+edge} 0)
+
+rreset     reset_source reset_in      100
+rpresent   present_source present_in  100
+rbest      best_source best_in        100
+xdrvrst    detector_reset reset_in vdd vss       sg13g2_buf_2
+xdrvpres   sample_present present_in vdd vss     sg13g2_buf_2
+xdrvbest   sample_best best_in vdd vss           sg13g2_buf_2
+
+.save v(present) v(best)
+.tran 10p {stop} 0 20p
+
+.meas tran pedestal   find v(present) at={start0+9.9*cycle}
+.meas tran present1   find v(present) at={start1+9.9*cycle}
+.meas tran present2   find v(present) at={start2+9.9*cycle}
+.meas tran present3   find v(present) at={start3+9.9*cycle}
+.meas tran present4   find v(present) at={start4+9.9*cycle}
+.meas tran present5   find v(present) at={start5+9.9*cycle}
+.meas tran best5      find v(best)    at={start5+20.9*cycle}

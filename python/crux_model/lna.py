@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------------------
+# lna.py - crux_tune from its core, loads and coils
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from crux_model import ModelError
+from crux_model.network import GROUND, Circuit, noise_figure_db, two_port_network
+
+RF_PORTS = ("rfin", "src", "drain", "rfout")
+SUPPLIES = ("vdd", "vss")
+SOURCE_OHM = 50.0
+
+
+def coil_admittance(frequency, inductance, resistance):
+    return 1 / (resistance + 2j * np.pi * np.asarray(frequency) * inductance)
+
+
+def amplifier(frequency, core, loads, coils, kelvin):
+    """crux_tune between feed (the source side of Lg) and rfout.
+
+    core and loads are (Y, Cy) at RF_PORTS, and coils maps a name to its
+    nodes, inductance and resistance. The supplies are AC ground.
+    """
+    circuit = Circuit(frequency)
+    circuit.block(RF_PORTS, *core)
+    circuit.block(RF_PORTS, *loads)
+    for name, coil in coils.items():
+        a, b = (GROUND if node in SUPPLIES else node for node in coil["nodes"])
+        if a == b:
+            raise ModelError(f"coil {name} has both ends on one node")
+        circuit.admittance(a, b, coil_admittance(frequency, coil["inductance"], coil["resistance"]), kelvin)
+    return circuit
+
+
+def gain_and_noise(circuit, source_ohm=SOURCE_OHM):
+    """S-parameters (scikit-rf) and noise figure in dB between feed and rfout."""
+    y, cy = circuit.reduce(["feed", "rfout"])
+    return two_port_network(circuit.frequency, y, source_ohm), noise_figure_db(y, cy, source_ohm)
+
+
+def drain_amplitude(circuit, available_dbm, source_ohm=SOURCE_OHM):
+    """Peak drain amplitude for a tone of the available power from source_ohm, rfout loaded by source_ohm."""
+    volts = np.sqrt(8 * source_ohm * 1e-3 * 10 ** (available_dbm / 10))
+    loaded = Circuit(circuit.frequency)
+    loaded.elements = list(circuit.elements)
+    loaded.nodes = list(circuit.nodes)
+    loaded.admittance("feed", GROUND, 1 / source_ohm)
+    loaded.admittance("rfout", GROUND, 1 / source_ohm)
+    return np.abs(loaded.voltages({"feed": volts / source_ohm})["drain"])

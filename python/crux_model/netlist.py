@@ -1,0 +1,172 @@
+# ------------------------------------------------------------------------------
+# netlist.py - coils and RF loads read from the SPICE levels
+# ------------------------------------------------------------------------------
+
+import ast
+import math
+import operator
+import re
+
+from crux_model import ModelError
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+RF_NETS = ("rfin", "src", "drain", "rfout")
+SUPPLIES = ("vdd", "vss")
+
+
+def spice_number(text):
+    """Value of a SPICE number with its scale suffix (4.4n, 30f, 1meg)."""
+    found = NUMBER.match(text.strip())
+    if not found:
+        raise ModelError(f"'{text}' is not a SPICE number")
+    return float(found[1]) * SCALE.get((found[2] or "").lower(), 1.0)
+
+
+def logical_lines(text):
+    """Lines with '+' continuations joined and comments dropped."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not joined:
+                raise ModelError("a netlist starts with a continuation line")
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def subckt(text, name):
+    """Header words and body lines of one subcircuit."""
+    lines = logical_lines(text)
+    for start, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            for end in range(start + 1, len(lines)):
+                if lines[end].split()[0].lower() == ".ends":
+                    return words, lines[start + 1:end]
+            raise ModelError(f"subcircuit {name} has no .ends")
+    raise ModelError(f"no subcircuit {name}")
+
+
+def instance(line):
+    """Name, nodes, subcircuit and parameters of an X line."""
+    words = line.split()
+    if not words[0].lower().startswith("x"):
+        raise ModelError(f"'{line}' is not a subcircuit instance")
+    plain = [word for word in words[1:] if "=" not in word]
+    parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    if len(plain) < 2:
+        raise ModelError(f"'{line}' has no nodes and subcircuit")
+    return words[0].lower(), [node.lower() for node in plain[:-1]], plain[-1].lower(), {key.lower(): value for key, value in parameters.items()}
+
+
+# ------------------------------------------------------------------------------
+# Coils
+# ------------------------------------------------------------------------------
+
+def coil_model(text):
+    """Series inductance and resistance of the coil subcircuit as functions of l and q.
+
+    The subcircuit must be one inductor in series with one resistor, and the
+    resistor's expression may use l, q, numbers and + - * / only.
+    """
+    header, body = subckt(text, "coil")
+    defaults = {key.lower(): spice_number(value) for key, value in
+                (word.split("=", 1) for word in header[2:] if "=" in word)}
+    inductors = [line.split() for line in body if line.lower().startswith("l")]
+    resistors = [line.split() for line in body if line.lower().startswith("r")]
+    if len(inductors) != 1 or len(resistors) != 1 or len(body) != 2:
+        raise ModelError("the coil subcircuit is not one inductor in series with one resistor")
+    inductor, resistor = inductors[0], resistors[0]
+    shared = set(inductor[1:3]) & set(resistor[1:3])
+    if len(shared) != 1 or shared & set(header[2:4]):
+        raise ModelError("the coil's inductor and resistor are not in series between its ports")
+
+    def evaluate(expression, values):
+        return _expression(expression.strip("{}'\""), values)
+
+    def series(l=None, q=None):
+        values = dict(defaults)
+        values.update({key: value for key, value in (("l", l), ("q", q)) if value is not None})
+        return evaluate(inductor[3], values), evaluate(resistor[3], values)
+
+    return series
+
+
+def coil_instances(text, subcircuit):
+    """Nodes, inductance and quality factor of each coil instance in a subcircuit."""
+    _, body = subckt(text, subcircuit)
+    found = {}
+    for line in body:
+        if not line.lower().startswith("x"):
+            continue
+        name, nodes, model, parameters = instance(line)
+        if model != "coil":
+            continue
+        if "l" not in parameters or "q" not in parameters or len(nodes) != 2:
+            raise ModelError(f"coil {name} needs two nodes, l and q")
+        found[name] = {"nodes": nodes, "l": spice_number(parameters["l"]), "q": spice_number(parameters["q"])}
+    if not found:
+        raise ModelError(f"no coil in subcircuit {subcircuit}")
+    return found
+
+
+def rf_loads(text, top="crux_tune", core="rf_core"):
+    """Lines of the top level whose nodes are all RF nets or supplies, other than the core and the coils."""
+    _, body = subckt(text, top)
+    loads = []
+    for line in body:
+        words = line.split()
+        if words[0].lower().startswith("x"):
+            _, nodes, model, _ = instance(line)
+        else:
+            nodes, model = [word.lower() for word in words[1:3]], words[0][0].lower()
+        if model in (core, "coil") or not set(nodes) <= set(RF_NETS + SUPPLIES):
+            continue
+        if not set(nodes) & set(RF_NETS):
+            continue
+        loads.append(line)
+    if not loads:
+        raise ModelError(f"no load on the RF nets of {top}")
+    return loads
+
+
+def instance_of(text, model, top="crux_tune"):
+    """The one line of the top level that places the given subcircuit."""
+    _, body = subckt(text, top)
+    found = [line for line in body if line.lower().startswith("x") and instance(line)[2] == model]
+    if len(found) != 1:
+        raise ModelError(f"{top} places {model} {len(found)} times, not once")
+    return found[0]
+
+
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def _expression(text, values):
+    # A bare value may carry a SPICE suffix, which Python cannot read
+    try:
+        return spice_number(text)
+    except ModelError:
+        pass
+    try:
+        tree = ast.parse(text, mode="eval").body
+    except SyntaxError:
+        raise ModelError(f"'{text}' is not an expression of numbers, l and q") from None
+
+    def walk(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id.lower() in values:
+            return values[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -walk(node.operand)
+        raise ModelError(f"'{text}' is not an expression of numbers, l and q")
+
+    return walk(tree)
