@@ -19,7 +19,8 @@ from crux_measure import MeasurementError, codes, noise, sparameters  # noqa: E4
 from crux_model import ModelError, netlist, ngspice  # noqa: E402
 from crux_model.detector import DetectorTable, table_amplitudes  # noqa: E402
 from crux_model.lna import RF_PORTS, amplifier, drain_amplitude, gain_and_noise  # noqa: E402
-from crux_model.search import CODES, code_error, search  # noqa: E402
+from crux_model.calibration import model_code  # noqa: E402
+from crux_model.search import CODES, code_error  # noqa: E402
 
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 BAND = np.linspace(3.3e9, 3.8e9, 11)
@@ -178,13 +179,9 @@ def main():
     # Comparator
     log = decks.run("model_comparator", [f".param common = {levels.max():.6g}", netlist.instance_of(top, "strongarm")])
     polarity, trip = ngspice.rows(log, "comparator_row", 2)[0]
-    if polarity not in (1, -1):
-        raise ModelError(f"the comparator's polarity is {polarity}, not 1 or -1")
 
     # Search
-    # The comparator flips where present - best equals its trip point, and
-    # the search adds its offset to the present level, so offset = -trip.
-    found = search(levels, offset=-trip, best_error=best_error, polarity=int(polarity))
+    found = model_code(levels, trip, best_error, polarity)
 
     figures = {
         "s21_error_db": abs(model_s21[best] - transistor_s21[best]),
