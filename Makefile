@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS    := lna_core lna_bias tank_bank rf_core peak_detector hold_pair strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout extract setup calibrate test signoff crossings clean
+.PHONY: all netlists logic layout extract setup calibrate test signoff crossings model-seeds clean
 
 all: netlists logic layout extract
 
@@ -87,6 +87,23 @@ crossings: all setup
 	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS_SENSOR) --samples 0 -j 4; \
 	done
 	$(PYTHON) crossings/table.py rf det_hold detector_loop detector_start detector_off
+
+# Model search over mismatch seeds, outside CI
+# Thirty mismatch samples of the model bench at each corner give the spread
+# of the block offsets, and 1000 seeds drawn from it go to build/model_seeds.
+# The record is written even when a sample misses a row, and the target
+# then exits with signoff's status.
+MODEL_SEED_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+
+model-seeds: all setup
+	@mkdir -p build/model_seeds
+	started=$$(date +%s); \
+	signoff sim signoff/crux_tune.toml model --corner $(MODEL_SEED_CORNERS) --samples 30 -j 2 \
+	  --out build/model_seeds/runs > build/model_seeds/signoff.log 2>&1; status=$$?; \
+	tail -n 5 build/model_seeds/signoff.log; \
+	PYTHONPATH=python $(PYTHON) -m crux_model.seeds build/model_seeds/runs/spec/model build/model_seeds \
+	  --started $$started || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build

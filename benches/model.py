@@ -164,15 +164,17 @@ def main():
     model_s11 = sparameters.worst_db(model_networks[best], BAND[0], BAND[-1], 1, 1)
 
     # Detector table and hold error
-    amplitudes = table_amplitudes(drain)
+    # The amplitude nearest the strongest code runs last, so the best
+    # capacitor is taken at the level that matters and after a falling step.
+    amplitudes = np.array([float(f"{value:.6g}") for value in table_amplitudes(drain)])
     last = int(np.argmin(np.abs(amplitudes - drain.max())))
     order = [index for index in range(len(amplitudes)) if index != last] + [last]
     log = decks.run("model_detector", [f".param drain_dc = {drain_dc:.6g}"]
                     + [f".param amplitude{step + 1} = {amplitudes[index]:.6g}" for step, index in enumerate(order)]
                     + [netlist.instance_of(top, "peak_detector"), netlist.instance_of(top, "hold_pair")])
     held = ngspice.measures(log, ["pedestal", *(f"present{step}" for step in range(1, 6)), "best5"])
-    levels_in_order = [held[f"present{step + 1}"] for step in range(len(order))]
-    table = DetectorTable(amplitudes, [levels_in_order[order.index(index)] for index in range(len(amplitudes))], held["pedestal"])
+    table = DetectorTable(amplitudes, [held[f"present{order.index(index) + 1}"] for index in range(len(amplitudes))],
+                          held["pedestal"])
     best_error = held["best5"] - held["present5"]
     levels = table(drain)
 
