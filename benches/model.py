@@ -169,12 +169,13 @@ def main():
     amplitudes = np.array([float(f"{value:.6g}") for value in table_amplitudes(drain)])
     last = int(np.argmin(np.abs(amplitudes - drain.max())))
     order = [index for index in range(len(amplitudes)) if index != last] + [last]
+    cells = [netlist.instance_of(top, "peak_detector"), netlist.instance_of(top, "hold_pair")]
+    log = decks.run("model_pedestal", [f".param drain_dc = {drain_dc:.6g}", *cells])
+    pedestal = ngspice.measures(log, ["pedestal"])["pedestal"]
     log = decks.run("model_detector", [f".param drain_dc = {drain_dc:.6g}"]
-                    + [f".param amplitude{step + 1} = {amplitudes[index]:.6g}" for step, index in enumerate(order)]
-                    + [netlist.instance_of(top, "peak_detector"), netlist.instance_of(top, "hold_pair")])
-    held = ngspice.measures(log, ["pedestal", *(f"present{step}" for step in range(1, 6)), "best5"])
-    table = DetectorTable(amplitudes, [held[f"present{order.index(index) + 1}"] for index in range(len(amplitudes))],
-                          held["pedestal"])
+                    + [f".param amplitude{step + 1} = {amplitudes[index]:.6g}" for step, index in enumerate(order)] + cells)
+    held = ngspice.measures(log, [*(f"present{step}" for step in range(1, 6)), "best5"])
+    table = DetectorTable(amplitudes, [held[f"present{order.index(index) + 1}"] for index in range(len(amplitudes))], pedestal)
     best_error = held["best5"] - held["present5"]
     levels = table(drain)
 

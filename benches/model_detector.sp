@@ -6,18 +6,18 @@
 * place the detector and the hold pair ahead of this body. The detector
 * starts enabled, and each segment runs one code of the search: reset with
 * the present capacitor joined at edge 0, released at 1, present held at
-* 9.5 and read at 9.9 cycles. The first segment has no tone (the pedestal).
-* The last one wins, so the best capacitor is reset at 11, released at 12
-* and held at 20.5 against the same tone.
+* 9.5 and read at 9.9 cycles. The last one wins, so the best capacitor is reset at 11, released at 12
+* and held at 20.5 against the same tone. A losing code's two idle cycles
+* after its strobe are left out to save simulation time, because the
+* detector has settled on its tone by then and the next code resets it.
 
 .param cycle    = 10n
 .param edge     = 100p
-.param start0   = {cycle}
-.param start1   = {start0 + 12*cycle}
-.param start2   = {start1 + 12*cycle}
-.param start3   = {start2 + 12*cycle}
-.param start4   = {start3 + 12*cycle}
-.param start5   = {start4 + 12*cycle}
+.param start1   = {cycle}
+.param start2   = {start1 + 10*cycle}
+.param start3   = {start2 + 10*cycle}
+.param start4   = {start3 + 10*cycle}
+.param start5   = {start4 + 10*cycle}
 .param stop     = {start5 + 21*cycle}
 
 * ------------------------------------------------------------------------------
@@ -44,7 +44,6 @@ btone      drain 0        v = {drain_dc} + v(envelope) * sin(2 * pi * 3.55e9 * t
 rdeten     vdd detector_enable 1k
 
 vreset     reset_source 0 pwl(0 0
-+                         {start0} 0 {start0+edge} {vdd} {start0+cycle} {vdd} {start0+cycle+edge} 0
 +                         {start1} 0 {start1+edge} {vdd} {start1+cycle} {vdd} {start1+cycle+edge} 0
 +                         {start2} 0 {start2+edge} {vdd} {start2+cycle} {vdd} {start2+cycle+edge} 0
 +                         {start3} 0 {start3+edge} {vdd} {start3+cycle} {vdd} {start3+cycle+edge} 0
@@ -53,7 +52,6 @@ vreset     reset_source 0 pwl(0 0
 +                         {start5+11*cycle} 0 {start5+11*cycle+edge} {vdd} {start5+12*cycle} {vdd} {start5+12*cycle+edge} 0)
 
 vpresent   present_source 0 pwl(0 0
-+                         {start0} 0 {start0+edge} {vdd} {start0+9.5*cycle} {vdd} {start0+9.5*cycle+edge} 0
 +                         {start1} 0 {start1+edge} {vdd} {start1+9.5*cycle} {vdd} {start1+9.5*cycle+edge} 0
 +                         {start2} 0 {start2+edge} {vdd} {start2+9.5*cycle} {vdd} {start2+9.5*cycle+edge} 0
 +                         {start3} 0 {start3+edge} {vdd} {start3+9.5*cycle} {vdd} {start3+9.5*cycle+edge} 0
@@ -73,7 +71,6 @@ xdrvbest   sample_best best_in vdd vss           sg13g2_buf_2
 .save v(present) v(best)
 .tran 10p {stop} 0 20p
 
-.meas tran pedestal   find v(present) at={start0+9.9*cycle}
 .meas tran present1   find v(present) at={start1+9.9*cycle}
 .meas tran present2   find v(present) at={start2+9.9*cycle}
 .meas tran present3   find v(present) at={start3+9.9*cycle}

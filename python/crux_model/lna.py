@@ -42,9 +42,7 @@ def gain_and_noise(circuit, source_ohm=SOURCE_OHM):
 def drain_amplitude(circuit, available_dbm, source_ohm=SOURCE_OHM):
     """Peak drain amplitude for a tone of the available power from source_ohm, rfout loaded by source_ohm."""
     volts = np.sqrt(8 * source_ohm * 1e-3 * 10 ** (available_dbm / 10))
-    loaded = Circuit(circuit.frequency)
-    loaded.elements = list(circuit.elements)
-    loaded.nodes = list(circuit.nodes)
+    loaded = circuit.copy()
     loaded.admittance("feed", GROUND, 1 / source_ohm)
     loaded.admittance("rfout", GROUND, 1 / source_ohm)
     return np.abs(loaded.voltages({"feed": volts / source_ohm})["drain"])

@@ -27,6 +27,12 @@ class Circuit:
         self.nodes = []
         self.elements = []
 
+    def copy(self):
+        twin = Circuit(self.frequency)
+        twin.nodes = list(self.nodes)
+        twin.elements = list(self.elements)
+        return twin
+
     # Elements
 
     def admittance(self, a, b, y, kelvin=None):

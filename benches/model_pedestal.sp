@@ -1,0 +1,39 @@
+* ------------------------------------------------------------------------------
+* model_pedestal.sp - held level of the detector with no tone
+* ------------------------------------------------------------------------------
+* The runner benches/model.py puts the models, cells, the parameter drain_dc
+* and the lines of crux_tune that place the detector and the hold pair ahead
+* of this body. One code of the search runs with the drain at its DC level:
+* reset with the present capacitor joined at edge 0, released at 1, present
+* held at 9.5 and read at 9.9 cycles. With no tone the largest step can be
+* ten times that of model_detector.sp.
+
+.param cycle    = 10n
+.param edge     = 100p
+.param start    = {cycle}
+.param stop     = {start + 10*cycle}
+
+vdd        vdd 0          {vdd}
+vvss       vss 0          0
+vdrain     drain 0        {drain_dc}
+
+* ------------------------------------------------------------------------------
+* Controls
+* ------------------------------------------------------------------------------
+
+rdeten     vdd detector_enable 1k
+
+vreset     reset_source 0   pwl(0 0 {start} 0 {start+edge} {vdd} {start+cycle} {vdd} {start+cycle+edge} 0)
+vpresent   present_source 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+9.5*cycle} {vdd} {start+9.5*cycle+edge} 0)
+rbest      best_in 0        100
+
+rreset     reset_source reset_in      100
+rpresent   present_source present_in  100
+xdrvrst    detector_reset reset_in vdd vss       sg13g2_buf_2
+xdrvpres   sample_present present_in vdd vss     sg13g2_buf_2
+xdrvbest   sample_best best_in vdd vss           sg13g2_buf_2
+
+.save v(present)
+.tran 10p {stop} 0 200p
+
+.meas tran pedestal   find v(present) at={start+9.9*cycle}
