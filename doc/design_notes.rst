@@ -430,6 +430,16 @@ The flow report reader first found six sections headed 'Corner: slow',
 because timing paths carry that line as well. It now reads only the power
 report's section, and a unit test places a path header ahead of it.
 
+1.47 Model bench over its CPU budget
+-------------------------------------
+
+The first model bench spent most of its time in the detector's transient,
+which stepped through every amplitude at the search's full cycle timing. The
+pedestal now comes from a short run of its own and the idle cycles of losing
+codes are left out, and one model run takes about 46 to 50 CPU seconds, of
+which about 36 s is the detector table (``signoff sim signoff/crux_tune.toml
+model --corner tt,ss_hot``, before that change).
+
 2 Simulation cost
 =================
 
@@ -591,3 +601,15 @@ over the crossing corners.
 Every row of the blocks holds at the crossings except c1_s11_gate30, which
 is also missed at the five sign-off corners and is listed as an open item.
 The stretch row of S11 (-12 dB) is printed and gates nothing.
+
+5 Release run
+=============
+
+``signoff run signoff/crux_tune.toml --release`` ran once, on commit
+d988367, and ended SIGNOFF FAIL. The lock check passed, the faults check
+passed (no_cex, hold_on_strobe and comparator_swapped were each caught), and
+the spec check met 48 of 49 items. The one failure is the own row
+c1_s11_gate30 (-8.29 dB at ss_hot against -10 dB), which is on the open list
+and may not stand at a release. The run took 55 minutes of wall time and
+245 CPU minutes on 8 cores, while the model's 1000-seed record ran beside it
+on two cores.

@@ -60,8 +60,9 @@ named in the last column are in ``signoff/crux_tune.toml`` and are judged by
      - serious
      - Hold switches open on a falling clock edge, half a cycle away from
        strobe, reset and code change.
-     - row ``r4_switch_gap`` (calibration.least_switch_gap_ns); the logic
-       bench is not built yet
+     - row ``r4_switch_gap`` (calibration.least_switch_gap_ns); locked row
+       logic_bench (logic.failures), which checks the half-cycle gap at every
+       edge
    * - R5
      - Stability was judged over three codes, while the search drives all
        eight with the tone on.
@@ -107,7 +108,8 @@ named in the last column are in ``signoff/crux_tune.toml`` and are judged by
      - serious
      - A drawn core cell of lna_core, lna_bias and tank_bank, signed off as
        kind analog, with the rf and ripple benches on its extracted netlist.
-     - not built yet; listed in ``signoff/pending``
+     - signoff/rf_core.toml (kind analog); every bench of
+       signoff/crux_tune.toml runs on the extracted core
    * - S3
      - The best capacitor had 5 ns to acquire a level that the present
        capacitor had 85 ns for, so with a best code of 1 the search could
@@ -131,8 +133,7 @@ named in the last column are in ``signoff/crux_tune.toml`` and are judged by
 The first circuit was read with its netlists, benches, logic and
 calibration waveforms, and single blocks were probed at tt and at the slow and
 fast corners. The revised plan was then reviewed by reading and hand
-arithmetic. The table below gives each finding with its fix and cover. Cases
-C2, P4 and P5 concern the logic and the model, which are not built yet.
+arithmetic. The table below gives each finding with its fix and cover.
 
 .. list-table::
    :header-rows: 1
@@ -158,8 +159,10 @@ C2, P4 and P5 concern the logic and the model, which are not built yet.
        for a whole search.
      - serious
      - A two-flop reset synchroniser and det_en derived from the state.
-     - not built yet: the logic bench and reset test are open items
-       (logic_bench, logic_reset_test)
+     - locked rows logic_bench (reset released at random clock phases and in
+       mid-search, det_en checked through every search) and logic_reset; the
+       testbench cannot skew the release between flops, so the fix rests on
+       the synchronised release and on det_en being rewritten every cycle
    * - C3
      - The disabled detector loads the tank through a lossy channel and costs
        0.7 to 0.9 dB of S21.
@@ -184,8 +187,8 @@ C2, P4 and P5 concern the logic and the model, which are not built yet.
      - See P2.
      - rows ``c5_comparator_offset`` (comparator_offset.offset_mv,
        statistic 3sigma) and ``c5_deciding_margin``
-       (calibration.deciding_difference_mv); model_calibration is not built
-       yet
+       (calibration.deciding_difference_mv); locked row model_calibration
+       (20 samples); ``make model-seeds`` (1000 seeds)
    * - C6
      - A whole-circuit transient took 17.4 CPU minutes and the sign-off run
        36 minutes on 8 cores before the drawn core was added.
@@ -224,13 +227,13 @@ C2, P4 and P5 concern the logic and the model, which are not built yet.
      - moderate
      - The model takes the detector as a table of held level against drain
        amplitude.
-     - not built yet (model)
+     - model_calibration; unit test of the table on a known power law
    * - P5
      - The extracted rf_core is flat, so a model that simulates lna_core or
        the bank alone finds no such subcircuit.
      - serious
      - The model takes its small-signal description at rf_core's ports.
-     - not built yet (model)
+     - locked row model_s21, every corner
    * - —
      - The clamp amplifier's stability and the detector bias's start-up were
        found sound by hand but had no rows.

@@ -1,0 +1,297 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst - crux_tune self-calibrating n78 LNA
+.. ------------------------------------------------------------------------------
+
+=====================================
+crux_tune n78 self-calibrating LNA
+=====================================
+
+1 Description
+=============
+
+crux_tune is a low-noise amplifier for the receive path of a 5G NR phone in
+band n78 (3.3 to 3.8 GHz), built in IHP SG13G2 on 1.2 V sg13_lv MOS. A cascode
+(M1 and M2) with inductive source degeneration amplifies the antenna signal.
+The off-chip input coil Lg sees the RF pad (30 fF) and the ESD diodes (about
+170 fF) ahead of an on-chip 4 pF DC block, and a gate-source capacitor Cex
+sets the reactance of the gate branch that Lg tunes out. The drain tank (Ld
+and a 3-bit binary cap_cmim bank) drives the 50 ohm output through a series
+cap_cmim.
+
+At start-up a search recentres the tank. A -30 dBm tone at 3.55 GHz enters
+through 50 ohm and Lg. For each of the eight bank codes a source-follower peak
+detector and a hold capacitor take the drain amplitude, and a StrongARM
+comparator compares it with the best level so far. The synthesisable search
+logic keeps the best code, applies it, turns the detector and comparator off
+and raises done.
+
+The blocks are connected as shown below.
+
+.. code-block:: text
+
+    50 ohm ─ Lg (off-chip, Q 25) ─ rfin pad 30 fF ─┬─ ESD
+                                                   └─ rf_core: Cdc 4 pF ─ M1 gate ─ Cex ─ M1 source ─ Ls (Q 15) ─ vss
+    vdd ─ Ld (Q 12) ─┬─ drain (M2) ─ rf_core: Cout ─ rfout pad ─ 50 ohm
+                     ├─ rf_core: tank_bank  <── code[2:0]
+                     └─ peak_detector ─ hold_pair ─ strongarm ─ cmp ──> cal_search
+    iref ─ rf_core: lna_bias ─ rppd + RC ─ M1 gate bias, vcas
+    clk 100 MHz, rst_n ──> cal_search ──> code, det_en, det_rst, samp_present, samp_best, cmp_clk, done
+
+rf_core (the cascode, Cex, the DC block, the output capacitor, the bias and
+the bank) is drawn in Magic and extracted. The detector, hold pair and
+comparator are schematics with estimated wire loads.
+
+2 Pins
+======
+
+The pins of the IP with its search logic (crux_tune_top) are listed in the
+following table.
+
+============  =========  =====================================================
+Pin           Direction  Description
+============  =========  =====================================================
+rfin          input      RF input pad, after the off-chip Lg
+rfout         output     RF output, 50 ohm
+iref          input      bias reference current, 100 uA into the pin
+clk           input      search clock, 100 MHz
+rst_n         input      reset, active low, asserted asynchronously
+done          output     high once the search has applied its code
+code0..code2  output     bank code in use (code2 is the most significant bit)
+vdd, vss      supply     1.14 to 1.26 V
+============  =========  =====================================================
+
+The analog top (crux_tune) also brings out the search's control inputs
+(det_en, det_rst, samp_present, samp_best, cmp_clk, code0 to code2) and the
+comparator output cmp, each through a kit stdcell buffer. Held high,
+samp_present and samp_best let their hold capacitors track, and cmp is high
+when the present level exceeds the best.
+
+3 Operating conditions
+======================
+
+The conditions under which every figure of section 4 holds are listed in the
+following table.
+
+==========================  =========================================
+Condition                   Range
+==========================  =========================================
+Supply vdd                  1.14 to 1.26 V
+Temperature                 -20 to 85 C
+Reference current iref      100 uA
+Search clock                100 MHz
+Calibration tone            -30 dBm at 3.55 GHz through 50 ohm
+Lg (off-chip)               4.4 nH, Q 25 at 3.55 GHz
+Ls, Ld (lumped)             1.0 nH Q 15, 3.04 nH Q 12 at 3.55 GHz
+Source and load             50 ohm
+==========================  =========================================
+
+The coils are modelled as an inductance with the series loss of their Q at
+3.55 GHz. The five sign-off corners are listed in the following table.
+
+=========  =======  ======  ===========  ==================================
+Corner     MOS      vdd     Temperature  Passives (rppd, cap_cmim, cparasitic)
+=========  =======  ======  ===========  ==================================
+tt         typical  1.20 V  27 C         typical
+ss_hot     slow     1.14 V  85 C         high resistance, high capacitance
+ss_cold    slow     1.14 V  -20 C        high resistance, high capacitance
+ff_hot     fast     1.26 V  85 C         low resistance, low capacitance
+ff_cold    fast     1.26 V  -20 C        low resistance, low capacitance
+=========  =======  ======  ===========  ==================================
+
+4 Electrical characteristics
+============================
+
+RF figures hold the circuit in its state after calibration, with the detector
+and comparator off. Each is the worst over the code that maximises S21 at
+3.55 GHz and its two neighbours, and mu is the least over all eight codes from
+0.1 to 20 GHz. Every figure names its source: the extracted layout of rf_core
+with the detector, hold pair and comparator as schematics, the schematic
+alone, or the Python model, whose parameters come from block runs of the
+extracted core at the same corner.
+
+.. include:: characteristics.rst
+
+The curves below come from the rf bench at tt on the extracted core. The bold
+curve is the AC best code.
+
+.. image:: figures/sparameters_tt.png
+
+.. image:: figures/noise_figure_tt.png
+
+The S-parameters after calibration at each corner are written as Touchstone
+files by ``make touchstone`` (build/touchstone/crux_tune_CORNER.s2p, from the
+rf bench on the extracted core, at the AC best code of that corner).
+
+5 Calibration
+=============
+
+5.1 Sequence
+------------
+
+The search runs on the 100 MHz clock. rst_n is released into a two-flop
+synchroniser, and a wait of 32 cycles lets the bias and the DC block settle
+with the detector on. Each code then takes the steps listed in the following
+table, where n.5 is the falling edge within cycle n of that code.
+
+=====  ==========================================================
+Edge   Action
+=====  ==========================================================
+0      apply code k, assert det_rst and samp_present
+1      release det_rst, the detector and the present capacitor settle
+9.5    samp_present low, present level held
+10     cmp_clk high (low again at 10.5)
+11     on a win (or k = 0) store k, assert det_rst and samp_best
+12     release det_rst, the detector and the best capacitor settle
+20.5   samp_best low, best level held
+=====  ==========================================================
+
+A hold switch always opens on a falling edge, half a cycle before the next
+strobe, reset or code change. A code that loses takes 12 cycles and one that
+wins takes 21. After code 7 the best code is applied, det_en falls and done
+rises.
+
+5.2 Timing
+----------
+
+The search takes 134 cycles plus 9 for each code that is stored, counted
+from the first rising edge after rst_n is released, and at most 206 cycles
+(2.06 us at 100 MHz) when every code wins. At tt the whole circuit raised
+done 1.805 us after the start of the supply ramp, with rst_n released at
+102 ns and four codes stored. Once done is high the detector and comparator
+are off and the clock can be stopped.
+
+5.3 Accuracy
+------------
+
+The whole circuit in transient settled on the AC best code at every corner
+and in every mismatch sample at tt (row calibration in section 4). The
+levels that decide the result are listed beside it: the deciding difference
+at the comparator and the comparator's own offset (3 sigma over 30 samples).
+
+``make model-seeds`` ran the model's search over 1000 seeds at each corner,
+with the comparator's trip point and the hold error drawn from the spread of
+30 mismatch samples of the model bench at that corner. Its record is listed
+in the following table. It was run once, outside CI, and took 58 minutes of
+wall time with the sample runs.
+
+=========  ===================  ===================  ============  =============
+Corner     Trip point sigma     Best error mean      Code error    S21 lost
+=========  ===================  ===================  ============  =============
+tt         0.95 mV              0.17 mV              0 in 1000     0.000 dB
+ss_hot     1.00 mV              0.05 mV              0 in 1000     0.000 dB
+ss_cold    0.80 mV              -0.38 mV             0 in 1000     0.000 dB
+ff_hot     1.53 mV              0.32 mV              0 in 1000     0.000 dB
+ff_cold    1.04 mV              0.30 mV              0 in 1000     0.000 dB
+=========  ===================  ===================  ============  =============
+
+Every seed ended on the AC best code, so no seed lost any
+S21. The record comes from the model, not from the transistors.
+
+The calibration transient at tt is shown below (``signoff sim
+signoff/crux_tune.toml calibration --corner tt``). The spikes on the hold
+capacitors are the detector's reset pulses, which they track while their
+switches are closed.
+
+.. image:: figures/calibration_tt.png
+
+6 Model
+=======
+
+The Python package crux_model describes the IP by its equations. rf_core is
+taken as a four-port admittance matrix with its short-circuit noise-current
+correlation matrix, at its own ports (rfin, src, drain and rfout) and for
+each code, from the sp analysis of the extracted core held at its operating
+point. The coils, the input pad and ESD, the wire loads outside the core,
+the output pad and the detector's input admittance (on during the search,
+off after it) are added by nodal analysis, which gives S21, S11 and the
+noise figure. The drain amplitude of each code at -30 dBm then goes through
+the detector's held level against drain amplitude, taken as a table at
+several amplitudes because the detector is not linear, and through the
+search as cal_search runs it with the hold error and the comparator's trip
+point and polarity of the sample.
+
+Every parameter comes from block runs that the model bench makes at the same
+corner, and the bench checks the model against a transistor-level run of the
+analog top that it makes itself. Its agreement is listed in section 4 (rows
+model_s21, model_calibration and the own rows of noise figure and S11).
+
+7 Layout
+========
+
+rf_core is drawn by one Magic Tcl script with the kit's device generators and
+explicit wires (``make layout``), and extracted with Magic for capacitance
+(``make extract``). The MOS fingers that Magic writes one by one are merged
+into multi-finger devices, as the schematic's ng describes them, before
+simulation. The cell measures 241.6 by 154.5 um (37,326 um²).
+
+.. image:: figures/layout.png
+
+The layout script measures two of the kit's rules from its own placement,
+as margins beside the kit's DRC, which passes with no error. They are listed
+in the following table.
+
+=====================================  ==========  =========  ========
+Rule                                   Kit rule    Drawn      Margin
+=====================================  ==========  =========  ========
+N+ outside N-well to substrate tie     20 um max   2.28 um    17.72 um
+Space beside wide Metal2               0.24 um     0.280 um   0.040 um
+Space beside wide Metal3               0.24 um     0.260 um   0.020 um
+Space beside wide Metal4               0.24 um     1.700 um   1.460 um
+Space beside wide Metal5               0.24 um     1.000 um   0.760 um
+=====================================  ==========  =========  ========
+
+No two wide Metal1 lines face each other over a run above 1 um, and the
+layout has no wide TopMetal2 line. The figures are printed by ``make
+layout``. The extracted core carries 29.8 fF of wiring on M1's gate and
+43.7 fF on the drain, against the 20 and 40 fF that the plan budgeted.
+
+8 Logic
+=======
+
+cal_search is synthesisable SystemVerilog. A self-checking testbench in
+Icarus drives cmp from level tables written by ``make level-tables``
+(tank peaks at every quarter code, ties, monotone sweeps and comparator
+offsets of both signs). It checks every output in each half cycle against
+the sequence of section 5.1, the half-cycle gap between a hold switch
+opening and the next strobe, reset or code change, det_en through the whole
+search, the cycle count and the final code, with resets released at random
+clock phases (fixed seed) and in mid-search. A reset test fails on any
+unknown output after reset.
+
+``flow/run.py`` takes cal_search through the kit's stock OpenROAD flow at
+100 MHz with the slow and fast corners and a 5% derate, and times the routed
+design at each corner alone. The results of ``signoff sim
+signoff/crux_tune.toml flow`` on the final logic are listed in the following
+table.
+
+==============================  ============
+Figure                          Value
+==============================  ============
+Violations after routing        0
+Setup slack, slow corner        0.368 ns
+Hold slack, slow corner         0.383 ns
+Setup slack, fast corner        0.907 ns
+Hold slack, fast corner         0.132 ns
+Core area                       6,592 um²
+Cells (fill excluded)           168
+Flow run time                   88 s
+==============================  ============
+
+The whole-circuit transient runs the logic in Icarus, which draws no current,
+so the power row of section 4 leaves the logic out. The flow's power report
+estimates 189 uW at 100 MHz at the slow corner (1.08 V, 125 C) with the
+tool's default switching activity while the clock runs. Its leakage, which
+is what remains once the clock stops after calibration, is about 0.13 uW.
+Both are estimates from the flow's report, not from a simulation.
+
+9 Open items
+============
+
+One own row is not met. With 30 fF added on top of the drawn wiring of M1's
+gate, the worst S11 in band is -8.29 dB at ss_hot against the -10 dB that
+the design review asked for (row c1_s11_gate30). Three recorded attempts on
+Lg did not close it, and Lg stays at 4.4 nH, which gives the specification's
+S11 row its best worst corner. The stretch rows of S11 at tt (-12 dB) and of
+the transient's CPU time are missed. Because of the open row,
+``signoff run signoff/crux_tune.toml --release`` ends SIGNOFF FAIL, and no
+release is cut.

@@ -27,12 +27,12 @@ pick the code that gives the most gain for a -30 dBm tone at 3.55 GHz.
 The figures below come from ngspice runs of the whole analog top with the
 drawn core extracted (rf_core from its layout, with the MOS fingers merged as
 the schematic's ng does) and the detector, hold pair and comparator as
-schematics with estimated wire loads. Each was made by
-`signoff run` in `bash .ci/run` on a fresh clone of commit e64d484 (the
-same figures come from `signoff sim signoff/crux_tune.toml BENCH --corner
-CORNER`). The model is not built yet. The
-worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold. The
-stretch targets are printed by `signoff run` as stretch rows and gate nothing.
+schematics with estimated wire loads, unless the bench column says model,
+Icarus or flow. Each was made by `signoff run signoff/crux_tune.toml
+--release` on commit d988367. The worst corner is the worst of tt, ss_hot,
+ss_cold, ff_hot and ff_cold. The stretch targets are printed by `signoff run`
+as stretch rows and gate nothing. The datasheet, `doc/datasheet.rst`, gives
+every row at every corner.
 
 | Row | Limit (target) | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -49,6 +49,13 @@ stretch targets are printed by `signoff run` as stretch rows and gate nothing.
 | Calibrated code with mismatch, 5 samples at tt | at most 1 LSB | 0 in every sample | | calibration |
 | Power after calibration | at most 10.5 mW (tt) | 7.55 mW | 8.51 mW (ff_hot) | calibration |
 | S21 of the core alone at 3.55 GHz | at least 12 dB | 15.93 dB | 15.11 dB (ss_hot) | core (rf_core.toml) |
+| Model against transistors, S21 at 3.55 GHz | at most 1 dB | 0.0001 dB | 0.0001 dB | model |
+| Model search with the sample's offsets, 20 samples | at most 1 LSB | 0 in every sample | | model |
+| Self-checking logic bench failures | 0 | 0 | | logic (Icarus) |
+| Unknown outputs after reset | 0 | 0 | | logic (Icarus) |
+| Violations after routing | 0 | 0 | | flow |
+| Setup and hold slack, slow corner, 5% derate | at least 0 | 0.368 and 0.383 ns | | flow |
+| Setup and hold slack, fast corner, 5% derate | at least 0 | 0.907 and 0.132 ns | | flow |
 
 The design review's own rows are listed in the following table, with the
 same run behind them.
@@ -62,15 +69,19 @@ same run behind them.
 | Clamp loop gain margin | at least 10 dB | 16.3 dB | 15.8 dB (ff_hot) | detector_loop |
 | Detector bias settled after det_en | at most 320 ns | 66 ns | 79 ns (ss_cold) | detector_start |
 | Comparator offset, 3 sigma over 30 samples at tt | at most 3 mV | 2.49 mV | | comparator_offset |
-| Deciding difference | at least 6.5 mV | 9.68 mV | 9.07 mV (ss_hot) | calibration |
+| Deciding difference | at least 6.5 mV | 9.68 mV | 9.01 mV (ss_hot) | calibration |
 | Hand-over shift of the tank | | 0.033 LSB | 0.047 LSB (ff_cold) | calibration |
-| Whole-circuit transient CPU time | target 720 s | 1013 s | 1071 s (ff_cold) | calibration |
+| Whole-circuit transient CPU time | target 720 s | 1058 s | 1157 s (ff_cold) | calibration |
+| Model against transistors, noise figure and worst S11 | at most 0.5 and 2 dB | 0.00002 and 0.0004 dB | | model |
 
 RF figures after calibration are the worst over the code that maximises S21
 at 3.55 GHz and its two neighbours, and mu is the least over all eight codes.
 The drawn core measures 241.6 by 154.5 um, and its layout script prints the
 kit-rule margins (largest distance from N+ to a substrate tie 2.28 um against
-20 um). The items still open are in `signoff/pending`.
+20 um). The model's search over 1000 seeds at each corner (`make
+model-seeds`) ended on the AC best code in every seed. The release run ended
+SIGNOFF FAIL on the one open own row, c1_s11_gate30, and the items still open
+are in `signoff/pending`.
 
 ## 3 Use
 
@@ -103,7 +114,18 @@ The drawn core is built by `make layout` (Magic, `layout/rf_core.tcl`, into
 `build/gds/rf_core.gds`) and extracted by `make extract`. The runs at the
 crossings of the supply, temperature and process ranges are outside CI and
 are made by `make crossings`, which writes their table into the design
-notes.
+notes. Other targets outside CI are listed in the following table.
+
+| Target | Result |
+|---|---|
+| `make flow` | cal_search through the stock OpenROAD flow into `build/flow` |
+| `make model-seeds` | the model's search over 1000 mismatch seeds into `build/model_seeds` |
+| `make touchstone` | S-parameters after calibration at each corner, `build/touchstone/*.s2p` |
+| `make datasheet` | the datasheet's curves in `doc/figures` (`doc/curves.py`, `layout/picture.py`) |
+| `make level-tables` | the logic testbench's level tables, `tests/cases/levels.txt` |
+
+OpenROAD, Yosys and the flow scripts under `$FLOW_HOME` are needed for the
+flow bench.
 
 ## 4 Files
 
@@ -114,10 +136,12 @@ The sources are laid out as follows.
 | `xschem/` | leaf cells as xschem schematics |
 | `netlist/` | hand-written SPICE levels above the leaves, the coil model and the board coil |
 | `rtl/` | search logic and its d_cosim wrapper |
+| `flow/` | the script and settings that take the logic through the stock OpenROAD flow |
 | `benches/` | ngspice testbenches and their post-processing |
-| `python/crux_measure/` | measurement code (S-parameters, noise figure, mu, IIP3, supply rejection, calibration figures) |
+| `python/crux_measure/` | measurement code (S-parameters, noise figure, mu, IIP3, supply rejection, calibration figures, flow reports, Touchstone) |
+| `python/crux_model/` | the model of gain, noise and calibration error, and the search as the logic runs it |
 | `layout/` | Magic Tcl script of rf_core, the EXTBlock step and the finger merge of its extraction |
-| `tests/` | unit tests, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `tests/` | unit tests, the logic testbenches in `tests/logic/`, inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of crux_tune and of the drawn rf_core, the locked limits and the open items |
 | `crossings/` | corners at the crossings of the ranges, run outside CI, and the writer of their table |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet with its curves and their scripts, design review and design notes |
