@@ -111,8 +111,9 @@ extracted core at the same corner.
 
 .. include:: characteristics.rst
 
-The curves below come from the rf bench at tt on the extracted core. The bold
-curve is the AC best code.
+The curves below come from the rf bench at tt on the extracted core
+(``signoff sim signoff/crux_tune.toml rf --corner tt`` on commit b19471b,
+drawn by ``make datasheet``). The bold curve is the AC best code.
 
 .. image:: figures/sparameters_tt.png
 
@@ -156,7 +157,9 @@ rises.
 The search takes 134 cycles plus 9 for each code that is stored, counted
 from the first rising edge after rst_n is released, and at most 206 cycles
 (2.06 us at 100 MHz) when every code wins. At tt the whole circuit raised
-done 1.805 us after the start of the supply ramp, with rst_n released at
+done 1.805 us after the start of the supply ramp (``signoff sim
+signoff/crux_tune.toml calibration --corner tt`` on commit 207c657, extracted
+core), with rst_n released at
 102 ns and four codes stored. Once done is high the detector and comparator
 are off and the clock can be stopped.
 
@@ -241,9 +244,10 @@ Space beside wide Metal5               0.24 um     1.000 um   0.760 um
 =====================================  ==========  =========  ========
 
 No two wide Metal1 lines face each other over a run above 1 um, and the
-layout has no wide TopMetal2 line. The figures are printed by ``make
-layout``. The extracted core carries 29.8 fF of wiring on M1's gate and
-43.7 fF on the drain, against the 20 and 40 fF that the plan budgeted.
+layout has no wide TopMetal2 line. The figures were printed by ``make
+layout`` on commit ca06d86. Summed from the extracted coupling capacitors at
+the first sizes of the core, the drawn wiring carried 29.8 fF on M1's gate
+and 43.7 fF on the drain, against the 20 and 40 fF that the plan budgeted.
 
 8 Logic
 =======
@@ -261,7 +265,8 @@ unknown output after reset.
 ``flow/run.py`` takes cal_search through the kit's stock OpenROAD flow at
 100 MHz with the slow and fast corners and a 5% derate, and times the routed
 design at each corner alone. The results of ``signoff sim
-signoff/crux_tune.toml flow`` on the final logic are listed in the following
+signoff/crux_tune.toml flow`` on commit 207c657, whose logic is the final
+one, are listed in the following
 table.
 
 ==============================  ============

@@ -440,6 +440,16 @@ codes are left out, and one model run takes about 46 to 50 CPU seconds, of
 which about 36 s is the detector table (``signoff sim signoff/crux_tune.toml
 model --corner tt,ss_hot``, before that change).
 
+1.48 Noise swept over the band lost its spectrum
+-----------------------------------------------
+
+With the rf bench's noise analysis widened from one point to eleven across
+the band, ngspice left the integrated-noise plot current, and wrdata found no
+inoise_spectrum, so every rf row failed to be measured. The bench now selects
+the spectrum's plot (setplot previous) before writing it, and the post
+script takes the noise figure at 3.55 GHz from the sweep
+(``signoff sim signoff/crux_tune.toml rf --corner tt``).
+
 2 Simulation cost
 =================
 
