@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from crux_measure import MeasurementError, codes, noise, sparameters  # noqa: E402
 from crux_model import ModelError, netlist, ngspice  # noqa: E402
 from crux_model.detector import DetectorTable, table_amplitudes  # noqa: E402
-from crux_model.lna import RF_PORTS, amplifier, drain_amplitude, gain_and_noise  # noqa: E402
+from crux_model.lna import RF_PORTS, amplifier, drain_admittance, drain_amplitude, gain_and_noise, parallel_tank  # noqa: E402
 from crux_model.calibration import model_code  # noqa: E402
 from crux_model.search import CODES, code_error  # noqa: E402
 
@@ -146,7 +146,8 @@ def main():
     loads = [(band_matrix(folder / f"model_loads_{state}.txt", "y", 4), band_matrix(folder / f"model_loads_{state}.txt", "cy", 4))
              for state in (0, 1)]
 
-    # Gain, match and noise after calibration, and the drain during the search
+    # Gain, match and noise after calibration, and the drain during the
+    # search, with the detector's small-signal admittance at bias
     model_networks, model_nf, drain = [], [], []
     for code in range(CODES):
         network, figure = gain_and_noise(amplifier(BAND, core[code], loads[0], coil, kelvin))
@@ -164,17 +165,38 @@ def main():
     model_s11 = sparameters.worst_db(model_networks[best], BAND[0], BAND[-1], 1, 1)
 
     # Detector table and hold error
-    # The amplitude nearest the strongest code runs last, so the best
-    # capacitor is taken at the level that matters and after a falling step.
-    amplitudes = np.array([float(f"{value:.6g}") for value in table_amplitudes(drain)])
+    # The drain is fed through a parallel tank with the model's drain
+    # admittance at 3.55 GHz for the strongest code, detector off (its
+    # off-state input is then counted twice, about 13 fF at tt beside the
+    # tank's 0.66 pF), and the tone is a current across it. The table is
+    # keyed on the amplitude that the model gives for that current with the
+    # detector's small-signal load, the same amplitude as the model's drain
+    # per code, so the detector's heavier load at its crests is inside the
+    # table. The amplitude measured in the run is printed as table_drop, how
+    # far below the key it falls. The amplitude nearest the strongest code
+    # runs last, so the best capacitor is taken at the level that matters
+    # and after a falling step.
+    strongest = int(np.argmax(drain))
+    source = drain_admittance(amplifier(BAND, core[strongest], loads[0], coil, kelvin))[CENTRE]
+    loaded = drain_admittance(amplifier(BAND, core[strongest], loads[1], coil, kelvin))[CENTRE]
+    tank_r, tank_l, tank_c = parallel_tank(source, BAND[CENTRE], drain_coil["inductance"])
+    tank = [f".param drain_dc = {drain_dc:.6g}", f".param tank_r = {tank_r:.6g}",
+            f".param tank_l = {tank_l:.6g}", f".param tank_c = {tank_c:.6g}"]
+    currents = np.array([float(f"{value:.6g}") for value in table_amplitudes(drain) * abs(loaded)])
+    amplitudes = currents / abs(loaded)
     last = int(np.argmin(np.abs(amplitudes - drain.max())))
     order = [index for index in range(len(amplitudes)) if index != last] + [last]
-    cells = [netlist.instance_of(top, "peak_detector"), netlist.instance_of(top, "hold_pair")]
-    log = decks.run("model_pedestal", [f".param drain_dc = {drain_dc:.6g}", *cells])
+    cells = [netlist.instance_of(top, "peak_detector"), netlist.instance_of(top, "hold_pair"),
+             netlist.instance_of(top, "strongarm")]
+    log = decks.run("model_pedestal", tank + cells)
     pedestal = ngspice.measures(log, ["pedestal"])["pedestal"]
-    log = decks.run("model_detector", [f".param drain_dc = {drain_dc:.6g}"]
-                    + [f".param amplitude{step + 1} = {amplitudes[index]:.6g}" for step, index in enumerate(order)] + cells)
-    held = ngspice.measures(log, [*(f"present{step}" for step in range(1, 6)), "best5"])
+    log = decks.run("model_detector", tank + [f".param current{step + 1} = {currents[index]:.6g}"
+                                              for step, index in enumerate(order)] + cells)
+    names = [f"{kind}{step}" for kind in ("present", "phase", "quadrature") for step in range(1, 6)]
+    held = ngspice.measures(log, [*names, "best5"])
+    window = 40e-9  # the four cycles of each integral in model_detector.sp
+    measured = [2 / window * np.hypot(held[f"phase{order.index(index) + 1}"], held[f"quadrature{order.index(index) + 1}"])
+                for index in range(len(amplitudes))]
     table = DetectorTable(amplitudes, [held[f"present{order.index(index) + 1}"] for index in range(len(amplitudes))], pedestal)
     best_error = held["best5"] - held["present5"]
     levels = table(drain)
@@ -205,6 +227,11 @@ def main():
         "best_error_mv": best_error * 1e3,
         "pedestal_mv": table.pedestal * 1e3,
         "detector_power": float(table.exponent(drain.max())),
+        "table_drop": float(1 - measured[last] / amplitudes[last]),
+        "tank_ohm": tank_r,
+        "tank_pf": tank_c * 1e12,
+        "table_low_mv": table.amplitude[0] * 1e3,
+        "table_high_mv": table.amplitude[-1] * 1e3,
     }
     for code in range(CODES):
         figures[f"model_s21_code{code}_db"] = model_s21[code]

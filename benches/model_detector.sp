@@ -2,14 +2,15 @@
 * model_detector.sp - held level against drain amplitude, and the best error
 * ------------------------------------------------------------------------------
 * The runner benches/model.py puts the models, cells, the parameters
-* drain_dc and amplitude1 to amplitude5, and the lines of crux_tune that
-* place the detector and the hold pair ahead of this body. The detector
-* starts enabled, and each segment runs one code of the search: reset with
-* the present capacitor joined at edge 0, released at 1, present held at
-* 9.5 and read at 9.9 cycles. The last one wins, so the best capacitor is reset at 11, released at 12
-* and held at 20.5 against the same tone. A losing code's two idle cycles
-* after its strobe are left out to save simulation time, because the
-* detector has settled on its tone by then and the next code resets it.
+* drain_dc, tank_r, tank_l, tank_c and current1 to current5, and the lines of
+* crux_tune that place the detector, the hold pair and the comparator ahead
+* of this body. The detector starts enabled, and each segment runs one code
+* of the search: reset with the present capacitor joined at edge 0, released
+* at 1, present held at 9.5 and read at 9.9 cycles. The last one wins, so
+* the best capacitor is reset at 11, released at 12 and held at 20.5 against
+* the same tone. A losing code's two idle cycles after its strobe are left
+* out to save simulation time, because the detector has settled on its tone
+* by then and the next code resets it.
 
 .param cycle    = 10n
 .param edge     = 100p
@@ -23,17 +24,30 @@
 * ------------------------------------------------------------------------------
 * Tone at the drain
 * ------------------------------------------------------------------------------
+* The drain is fed as in the circuit, through a parallel tank with the
+* model's drain admittance at 3.55 GHz, and the tone is a current across it.
+* The detector's load and its reset kickback therefore move the drain. The
+* drain's amplitude at the tone is taken from the in-phase and quadrature
+* integrals over the 142 periods (40 ns) before each hold, for the record.
+* The largest step is 10 ps, as in the whole-circuit transient: at 20 ps the
+* held level came out 5 mV lower at tt.
 
 vdd        vdd 0          {vdd}
 vvss       vss 0          0
+vsupply    drain_supply 0 {drain_dc}
+ltank      drain_supply drain {tank_l}
+rtank      drain_supply drain {tank_r}
+ctank      drain 0        {tank_c}
 
 venvelope  envelope 0     pwl(0 0
-+                         {start1} 0            {start1+edge} {amplitude1}
-+                         {start2} {amplitude1} {start2+edge} {amplitude2}
-+                         {start3} {amplitude2} {start3+edge} {amplitude3}
-+                         {start4} {amplitude3} {start4+edge} {amplitude4}
-+                         {start5} {amplitude4} {start5+edge} {amplitude5})
-btone      drain 0        v = {drain_dc} + v(envelope) * sin(2 * pi * 3.55e9 * time)
++                         {start1} 0          {start1+edge} {current1}
++                         {start2} {current1} {start2+edge} {current2}
++                         {start3} {current2} {start3+edge} {current3}
++                         {start4} {current3} {start4+edge} {current4}
++                         {start5} {current4} {start5+edge} {current5})
+btone      drain_supply drain i = v(envelope) * sin(2 * pi * 3.55e9 * time)
+bphase     phase 0        v = (v(drain) - {drain_dc}) * sin(2 * pi * 3.55e9 * time)
+bquadrature quadrature 0  v = (v(drain) - {drain_dc}) * cos(2 * pi * 3.55e9 * time)
 
 * ------------------------------------------------------------------------------
 * Controls
@@ -68,8 +82,14 @@ xdrvrst    detector_reset reset_in vdd vss       sg13g2_buf_2
 xdrvpres   sample_present present_in vdd vss     sg13g2_buf_2
 xdrvbest   sample_best best_in vdd vss           sg13g2_buf_2
 
-.save v(present) v(best)
-.tran 10p {stop} 0 20p
+* The comparator loads the hold pair as in the circuit, idle with its clock
+* low.
+rclock     clock_in 0     100
+xdrvclk    compare_clock clock_in vdd vss        sg13g2_buf_2
+xdrvcmp    cmp decision vdd vss                  sg13g2_buf_2
+
+.save v(present) v(best) v(phase) v(quadrature)
+.tran 10p {stop} 0 10p
 
 .meas tran present1   find v(present) at={start1+9.9*cycle}
 .meas tran present2   find v(present) at={start2+9.9*cycle}
@@ -77,3 +97,15 @@ xdrvbest   sample_best best_in vdd vss           sg13g2_buf_2
 .meas tran present4   find v(present) at={start4+9.9*cycle}
 .meas tran present5   find v(present) at={start5+9.9*cycle}
 .meas tran best5      find v(best)    at={start5+20.9*cycle}
+
+* Drain amplitude at the tone, 2/T times the magnitude of the two integrals
+.meas tran phase1      integ v(phase)      from={start1+5.4*cycle} to={start1+9.4*cycle}
+.meas tran quadrature1 integ v(quadrature) from={start1+5.4*cycle} to={start1+9.4*cycle}
+.meas tran phase2      integ v(phase)      from={start2+5.4*cycle} to={start2+9.4*cycle}
+.meas tran quadrature2 integ v(quadrature) from={start2+5.4*cycle} to={start2+9.4*cycle}
+.meas tran phase3      integ v(phase)      from={start3+5.4*cycle} to={start3+9.4*cycle}
+.meas tran quadrature3 integ v(quadrature) from={start3+5.4*cycle} to={start3+9.4*cycle}
+.meas tran phase4      integ v(phase)      from={start4+5.4*cycle} to={start4+9.4*cycle}
+.meas tran quadrature4 integ v(quadrature) from={start4+5.4*cycle} to={start4+9.4*cycle}
+.meas tran phase5      integ v(phase)      from={start5+5.4*cycle} to={start5+9.4*cycle}
+.meas tran quadrature5 integ v(quadrature) from={start5+5.4*cycle} to={start5+9.4*cycle}

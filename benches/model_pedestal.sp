@@ -1,12 +1,13 @@
 * ------------------------------------------------------------------------------
 * model_pedestal.sp - held level of the detector with no tone
 * ------------------------------------------------------------------------------
-* The runner benches/model.py puts the models, cells, the parameter drain_dc
-* and the lines of crux_tune that place the detector and the hold pair ahead
-* of this body. One code of the search runs with the drain at its DC level:
-* reset with the present capacitor joined at edge 0, released at 1, present
-* held at 9.5 and read at 9.9 cycles. With no tone the largest step can be
-* ten times that of model_detector.sp.
+* The runner benches/model.py puts the models, cells, the parameters
+* drain_dc, tank_r, tank_l and tank_c, and the lines of crux_tune that place
+* the detector, the hold pair and the comparator ahead of this body. One
+* code of the search runs with no tone, the drain fed through the same tank
+* as in model_detector.sp: reset with the present capacitor joined at edge
+* 0, released at 1, present held at 9.5 and read at 9.9 cycles. With no tone
+* the largest step can be ten times that of model_detector.sp.
 
 .param cycle    = 10n
 .param edge     = 100p
@@ -15,7 +16,10 @@
 
 vdd        vdd 0          {vdd}
 vvss       vss 0          0
-vdrain     drain 0        {drain_dc}
+vsupply    drain_supply 0 {drain_dc}
+ltank      drain_supply drain {tank_l}
+rtank      drain_supply drain {tank_r}
+ctank      drain 0        {tank_c}
 
 * ------------------------------------------------------------------------------
 * Controls
@@ -32,6 +36,12 @@ rpresent   present_source present_in  100
 xdrvrst    detector_reset reset_in vdd vss       sg13g2_buf_2
 xdrvpres   sample_present present_in vdd vss     sg13g2_buf_2
 xdrvbest   sample_best best_in vdd vss           sg13g2_buf_2
+
+* The comparator loads the hold pair as in the circuit, idle with its clock
+* low.
+rclock     clock_in 0     100
+xdrvclk    compare_clock clock_in vdd vss        sg13g2_buf_2
+xdrvcmp    cmp decision vdd vss                  sg13g2_buf_2
 
 .save v(present)
 .tran 10p {stop} 0 200p

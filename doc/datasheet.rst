@@ -174,8 +174,11 @@ at the comparator and the comparator's own offset (3 sigma over 30 samples).
 ``make model-seeds`` ran the model's search over 1000 seeds at each corner,
 with the comparator's trip point and the hold error drawn from the spread of
 30 mismatch samples of the model bench at that corner. Its record is listed
-in the following table. It was run once, outside CI, and took 58 minutes of
-wall time with the sample runs.
+in the following table. It was run once, outside CI, on commit c294ede, and
+took 58 minutes of wall time with the sample runs. That commit's detector
+table drove the drain from an ideal source with a 20 ps step (design notes,
+section 1.49), and the record has not been run again with the present table,
+which would take about three times as long.
 
 =========  ===================  ===================  ============  =============
 Corner     Trip point sigma     Best error mean      Code error    S21 lost
@@ -211,7 +214,9 @@ noise figure. The drain amplitude of each code at -30 dBm then goes through
 the detector's held level against drain amplitude, taken as a table at
 several amplitudes because the detector is not linear, and through the
 search as cal_search runs it with the hold error and the comparator's trip
-point and polarity of the sample.
+point and polarity of the sample. In the runs behind the table, the drain is
+fed through a tank with the model's drain admittance at 3.55 GHz, and the
+idle comparator loads the hold pair.
 
 Every parameter comes from block runs that the model bench makes at the same
 corner, and the bench checks the model against a transistor-level run of the

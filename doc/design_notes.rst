@@ -450,6 +450,37 @@ the spectrum's plot (setplot previous) before writing it, and the post
 script takes the noise figure at 3.55 GHz from the sweep
 (``signoff sim signoff/crux_tune.toml rf --corner tt``).
 
+1.49 Detector table fed from an ideal source
+-------------------------------------------
+
+The first model bench drove the drain from an ideal voltage source and left
+the comparator off the hold pair, against the rules that a bench feeds a
+signal through a real source impedance and loads a block with its next
+stage. The drain is now fed through a parallel tank with the model's drain
+admittance at 3.55 GHz (263 ohm, 3.04 nH and 0.66 pF at tt), with the tone
+as a current across it, and the idle comparator loads the hold capacitors.
+The table stays keyed on the model's small-signal drain amplitude. The
+amplitude measured in the run is 4.1 % lower at tt (table_drop), from the
+detector's heavier load at its crests and from the integration of the tank.
+
+With the tank, a 20 ps largest step gave held levels 5 mV lower than a
+10 ps step (272.2 against 277.1 mV at the top amplitude, tt), and a 7 ps
+step gave another 3.1 mV. The step is now 10 ps, as in the whole-circuit
+transient. The held level of the strongest code at tt went from 295.0 to
+285.0 mV.
+
+One model run now takes 151 CPU seconds at tt, 139 s of them in the detector
+table, and 135 to 173 s in the 20 mismatch samples at tt run eight at a
+time, so the one CPU minute aimed at is missed. The tank holds the step
+near 10 ps over the table's 2165 periods, and the idle comparator adds about
+40 % to the device evaluation of each step. These figures come from
+``signoff sim signoff/crux_tune.toml model --corner tt --samples 0`` on the
+schematic blocks and the extracted core, and from draft copies of
+model_detector.sp at tt with the largest step at 20, 10 and 7 ps and with
+the comparator left out. The model's code matched the AC best code at the
+five corners and in the 20 samples at tt (``signoff sim
+signoff/crux_tune.toml model --corner tt``), as before.
+
 2 Simulation cost
 =================
 

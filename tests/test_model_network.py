@@ -9,7 +9,7 @@ import pytest
 from scipy.constants import Boltzmann
 
 from crux_model import ModelError
-from crux_model.lna import amplifier, drain_amplitude, gain_and_noise
+from crux_model.lna import amplifier, drain_admittance, drain_amplitude, gain_and_noise, parallel_tank
 from crux_model.network import GROUND, T0, Circuit, noise_figure_db, two_port_network
 from crux_model.ngspice import read_wrdata
 
@@ -88,6 +88,27 @@ def test_drain_amplitude_of_a_matched_through_is_half_the_source():
     assert drain_amplitude(circuit, -30.0)[0] == pytest.approx(volts / 2, rel=1e-4)
 
 
+def test_drain_admittance_of_a_matched_through_is_the_two_terminations_in_parallel():
+    circuit = Circuit([3.55e9])
+    circuit.admittance("feed", "drain", 1e6)
+    circuit.admittance("drain", "rfout", 1e6)
+    circuit.admittance("drain", GROUND, 1j * 2e-3)
+    assert drain_admittance(circuit)[0] == pytest.approx(2 / 50 + 2e-3j, rel=1e-4)
+
+
+def test_parallel_tank_gives_back_a_known_tank():
+    resistance, inductance, capacitance, frequency = 400.0, 3.0e-9, 0.6e-12, 3.55e9
+    omega = 2 * np.pi * frequency
+    admittance = 1 / resistance + 1j * (omega * capacitance - 1 / (omega * inductance))
+    assert parallel_tank(admittance, frequency, inductance) == pytest.approx((resistance, inductance, capacitance), rel=1e-12)
+
+
+@pytest.mark.parametrize("admittance", [-1e-3 + 0j, 1e-3 - 1j])
+def test_parallel_tank_refuses_what_no_passive_tank_gives(admittance):
+    with pytest.raises(ModelError):
+        parallel_tank(admittance, 3.55e9, 3.0e-9)
+
+
 def test_amplifier_grounds_the_supply_ends_of_its_coils():
     frequency = np.array([3.55e9])
     zero = np.zeros((1, 4, 4), dtype=complex)
@@ -126,3 +147,4 @@ def test_a_block_of_the_wrong_shape_or_value_is_refused():
 def gain_and_noise_between(circuit, first, second):
     y, cy = circuit.reduce([first, second])
     return two_port_network(circuit.frequency, y), noise_figure_db(y, cy)
+

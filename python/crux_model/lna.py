@@ -39,10 +39,35 @@ def gain_and_noise(circuit, source_ohm=SOURCE_OHM):
     return two_port_network(circuit.frequency, y, source_ohm), noise_figure_db(y, cy, source_ohm)
 
 
-def drain_amplitude(circuit, available_dbm, source_ohm=SOURCE_OHM):
-    """Peak drain amplitude for a tone of the available power from source_ohm, rfout loaded by source_ohm."""
-    volts = np.sqrt(8 * source_ohm * 1e-3 * 10 ** (available_dbm / 10))
+def terminated(circuit, source_ohm=SOURCE_OHM):
+    """The circuit with feed and rfout each loaded by source_ohm to ground."""
     loaded = circuit.copy()
     loaded.admittance("feed", GROUND, 1 / source_ohm)
     loaded.admittance("rfout", GROUND, 1 / source_ohm)
-    return np.abs(loaded.voltages({"feed": volts / source_ohm})["drain"])
+    return loaded
+
+
+def drain_amplitude(circuit, available_dbm, source_ohm=SOURCE_OHM):
+    """Peak drain amplitude for a tone of the available power from source_ohm, rfout loaded by source_ohm."""
+    volts = np.sqrt(8 * source_ohm * 1e-3 * 10 ** (available_dbm / 10))
+    return np.abs(terminated(circuit, source_ohm).voltages({"feed": volts / source_ohm})["drain"])
+
+
+def drain_admittance(circuit, source_ohm=SOURCE_OHM):
+    """Admittance from the drain to ground with feed and rfout loaded by source_ohm."""
+    y, _ = terminated(circuit, source_ohm).reduce(["drain"])
+    return y[:, 0, 0]
+
+
+def parallel_tank(admittance, frequency, inductance):
+    """Parallel R, L and C that have the given admittance at one frequency, for a given L.
+
+    Y = 1/R + j (w C - 1/(w L)), so R = 1/G and C = (B + 1/(w L)) / w.
+    """
+    omega = 2 * np.pi * frequency
+    conductance, susceptance = np.real(admittance), np.imag(admittance)
+    capacitance = (susceptance + 1 / (omega * inductance)) / omega
+    if not (np.isfinite(conductance) and conductance > 0 and np.isfinite(capacitance) and capacitance > 0):
+        raise ModelError(f"no passive parallel tank with {inductance * 1e9:.3f} nH has the admittance "
+                         f"{complex(admittance):.4g} S at {frequency / 1e9:.3f} GHz")
+    return 1 / conductance, inductance, capacitance
