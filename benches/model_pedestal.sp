@@ -7,7 +7,8 @@
 * code of the search runs with no tone, the drain fed through the same tank
 * as in model_detector.sp: reset with the present capacitor joined at edge
 * 0, released at 1, present held at 9.5 and read at 9.9 cycles. With no tone
-* the largest step can be ten times that of model_detector.sp.
+* the largest step can be 200 ps: at 10 ps the pedestal moved by less than
+* 1 uV at tt.
 
 .param cycle    = 10n
 .param edge     = 100p

@@ -568,6 +568,16 @@ about a minute, and the whole CI run 33 minutes, against the 30 minutes aimed
 at. The ten transients still make two waves on 8 cores, and a machine with 2
 cores would need about 90 minutes for them.
 
+With the model, the logic and the flow added, the check on landing commit
+8938b8f reported 2800 s for the whole CI run. In ``bash .ci/run`` on a fresh
+clone of commit ee215eb with an empty HOME, on 8 cores, after the detector
+table was fed through its tank (section 1.49), the whole CI run took 3929 s
+(65.5 minutes), more than twice the 30 minutes aimed at. The spec check of
+crux_tune took 2309 s and its faults check 1400 s. The fault
+comparator_swapped reruns the model at the five corners and in the 20
+samples, and one model run now takes 135 to 173 CPU seconds. The
+configuration of the drawn core took about 20 s.
+
 3 What sets the input resistance
 ================================
 
