@@ -9,9 +9,13 @@
 import csv
 import pathlib
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from crux_measure import MeasurementError  # noqa: E402
+from crux_measure.signoff_table import config_rows, statuses  # noqa: E402
+
 SPEC = ROOT / "build/signoff/crux_tune/spec"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 SOURCES = {"model": "model, blocks from the extracted core", "logic": "logic (Icarus)", "flow": "logic (flow)"}
@@ -24,25 +28,6 @@ BANNER = """.. -----------------------------------------------------------------
 .. ------------------------------------------------------------------------------
 
 """
-
-
-def rows_of(path):
-    """Every row of a configuration and what it includes, in order."""
-    config = tomllib.loads((ROOT / path).read_text())
-    found = rows_of(config["include"]) if "include" in config else {}
-    found.update({row["name"]: row for row in config.get("spec", [])})
-    return found
-
-
-def statuses():
-    """Limit and status of each row from signoff's table, keyed by the row's text."""
-    found = {}
-    for line in (SPEC / "table.md").read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 8:
-            sys.exit(f"characteristics.py: unreadable row in {SPEC / 'table.md'}: {line!r}")
-        found[cells[0]] = (cells[1], cells[7])
-    return found
 
 
 def source(row, netlists):
@@ -83,10 +68,10 @@ def main(run):
         sys.exit(f"characteristics.py: no whole run in {SPEC}")
     with open(SPEC / "values.csv", newline="") as stream:
         values = list(csv.DictReader(stream))
-    rows = rows_of("signoff/crux_tune.toml")
-    judged = statuses()
+    rows = config_rows(ROOT, "signoff/crux_tune.toml")
+    judged = statuses(SPEC / "table.md")
     missing = [name for name in rows if not any(item["row"] == name for item in values)]
-    locked = [name for name in rows_of("signoff/crux_tune.limits.toml") if name not in missing]
+    locked = [name for name in config_rows(ROOT, "signoff/crux_tune.limits.toml") if name not in missing]
     own = [name for name in rows if name not in locked and name not in missing and not rows[name].get("stretch")]
     stretch = [name for name in rows if rows[name].get("stretch") and name not in missing]
 
@@ -108,4 +93,7 @@ def main(run):
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: characteristics.py 'the run that made the figures'")
-    main(sys.argv[1])
+    try:
+        main(sys.argv[1])
+    except MeasurementError as error:
+        sys.exit(f"characteristics.py: {error}")

@@ -28,18 +28,8 @@ module cal_search_tb;
     logic [2:0] code;
     logic       det_en, det_rst, samp_present, samp_best, cmp_clk, done;
 
-    cal_search dut (
-        .clk          (clk),
-        .rst_n        (rst_n),
-        .cmp          (cmp),
-        .code         (code),
-        .det_en       (det_en),
-        .det_rst      (det_rst),
-        .samp_present (samp_present),
-        .samp_best    (samp_best),
-        .cmp_clk      (cmp_clk),
-        .done         (done)
-    );
+    // Every port joins the signal of its own name
+    cal_search dut (.*);
 
     always #(HALF_PERIOD) clk = ~clk;
 
