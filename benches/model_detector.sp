@@ -52,10 +52,11 @@ bquadrature quadrature 0  v = (v(drain) - {drain_dc}) * cos(2 * pi * 3.55e9 * ti
 * ------------------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------------------
-* det_en stays high for the whole run, so it is tied high through a
-* resistor and its stdcell driver is left out to save simulation time.
+* det_en stays high for the whole run, through its stdcell driver as in
+* the circuit.
 
-rdeten     vdd detector_enable 1k
+rdeten     vdd det_en_in      100
+xdrven     detector_enable det_en_in vdd vss     sg13g2_buf_2
 
 vreset     reset_source 0 pwl(0 0
 +                         {start1} 0 {start1+edge} {vdd} {start1+cycle} {vdd} {start1+cycle+edge} 0

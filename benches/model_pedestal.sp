@@ -26,7 +26,8 @@ ctank      drain 0        {tank_c}
 * Controls
 * ------------------------------------------------------------------------------
 
-rdeten     vdd detector_enable 1k
+rdeten     vdd det_en_in      100
+xdrven     detector_enable det_en_in vdd vss     sg13g2_buf_2
 
 vreset     reset_source 0   pwl(0 0 {start} 0 {start+edge} {vdd} {start+cycle} {vdd} {start+cycle+edge} 0)
 vpresent   present_source 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+9.5*cycle} {vdd} {start+9.5*cycle+edge} 0)

@@ -465,7 +465,7 @@ detector's heavier load at its crests and from the integration of the tank.
 
 With the tank, a 20 ps largest step gave held levels 5 mV lower than a
 10 ps step (272.2 against 277.1 mV at the top amplitude, tt), and a 7 ps
-step gave another 3.1 mV. The step is now 10 ps, as in the whole-circuit
+largest step with a 5 ps print step gave another 3.1 mV. The step is now 10 ps, as in the whole-circuit
 transient. The held level of the strongest code at tt went from 295.0 to
 285.0 mV.
 
@@ -480,6 +480,18 @@ model_detector.sp at tt with the largest step at 20, 10 and 7 ps and with
 the comparator left out. The model's code matched the AC best code at the
 five corners and in the 20 samples at tt (``signoff sim
 signoff/crux_tune.toml model --corner tt``), as before.
+
+A first version of the fix also took the detector's load at its crests into
+the model, as the tone current over the measured drain phasor less the
+tank. It was dropped: at a 10 ps step the integration alone moves the
+tank's susceptance by about 1.6 %, about 10 fF on each of its L and C, so
+the measured load (about 45 fF and 0.12 mS at tt at a 20 ps step) could not
+be told from the integration's error. The table's key on the small-signal
+amplitude holds both. The same review found det_en tied high through a
+resistor in both detector decks, with no stdcell driver; it is now driven
+through sg13g2_buf_2 as every other control, and the tt run gave the same
+held levels to 1 uV (124.5 CPU seconds for the model run, on an idle
+machine).
 
 2 Simulation cost
 =================
@@ -576,7 +588,9 @@ table was fed through its tank (section 1.49), the whole CI run took 3929 s
 crux_tune took 2309 s and its faults check 1400 s. The fault
 comparator_swapped reruns the model at the five corners and in the 20
 samples, and one model run now takes 135 to 173 CPU seconds. The
-configuration of the drawn core took about 20 s.
+configuration of the drawn core took about 20 s. The same check on commit
+af87b24 took 3456 s (57.6 minutes): spec 2148 s and faults 1285 s, with the
+machine otherwise idle.
 
 3 What sets the input resistance
 ================================

@@ -106,10 +106,12 @@ build from source, unit tests and `signoff run` on every configuration in
 bash .ci/run
 ```
 
-On 8 cores the whole check took 65.5 minutes on commit ee215eb, against the
-30 minutes aimed at (design notes, section 2.3). Both commands install what
-they need (the Python packages pinned in `requirements.txt`). ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout
-and the IHP SG13G2 PDK under `$PDK_ROOT` come with the machine.
+On 8 cores the whole check took 65.5 minutes on commit ee215eb and 57.6
+minutes on commit af87b24, against the 30 minutes aimed at (design notes,
+section 2.3). Both commands install what they need (the Python packages
+pinned in `requirements.txt`). ngspice, xschem, Icarus Verilog, Magic,
+Netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT` come with the
+machine.
 
 The drawn core is built by `make layout` (Magic, `layout/rf_core.tcl`, into
 `build/gds/rf_core.gds`) and extracted by `make extract`. The runs at the
