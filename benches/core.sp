@@ -31,8 +31,8 @@ xesdp2     vdd rfin 0         diodevdd_2kv
 xesdn2     vdd rfin 0         diodevss_2kv
 
 xcore      rfin src drain rfout iref bank0 bank1 bank2 vdd 0 rf_core
-xls        src 0              coil l=1.0n q=15
-xld        vdd drain          coil l=3.04n q=12
+xls        src 0              coil l=1.15n q=15
+xld        vdd drain          coil l=2.9n q=12
 xwiresrc   src 0              cparasitic C=10f
 xwiredrain drain 0            cparasitic C=10f
 xpadout    rfout 0            cparasitic C=30f

@@ -7,6 +7,10 @@
 # source/drain nets are written back as one device with ng fingers, the
 # junction areas and perimeters summed on each side. Capacitors, resistors
 # and wiring capacitance pass through unchanged.
+#
+# Every MOS is written with pre_layout=1. Magic extracts the wiring but not
+# the gate-to-contact fringe and overlap that pre_layout=0 leaves to the
+# extractor, so pre_layout=0 would simulate each gate about a third light.
 
 import collections
 import re
@@ -90,6 +94,7 @@ def merge(text):
                  f"ad={total['ad'] * 1e12:.6g}p", f"pd={total['pd'] * 1e6:.6g}u",
                  f"as={total['as'] * 1e12:.6g}p", f"ps={total['ps'] * 1e6:.6g}u",
                  f"w={count * value(width) * 1e6:.6g}u", f"l={length}", f"ng={count}"]
+        group["extra"]["pre_layout"] = "1"
         words += [f"{key}={number}" for key, number in group["extra"].items()]
         lines.append(" ".join(words))
     return "\n".join(lines) + "\n"

@@ -4,5 +4,5 @@
 
 * Lg resonates the input with the pad, ESD, Cdc and M1
 .subckt input_coil a b
-xlg        a b coil l=4.4n q=25
+xlg        a b coil l=3.9n q=25
 .ends input_coil

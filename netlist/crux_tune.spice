@@ -22,8 +22,8 @@ xesdn2     vdd rfin vss diodevss_2kv
 
 * Amplifier
 xrf        rfin src drain rfout iref bank0 bank1 bank2 vdd vss rf_core
-xls        src vss coil l=1.0n q=15
-xld        vdd drain coil l=3.04n q=12
+xls        src vss coil l=1.15n q=15
+xld        vdd drain coil l=2.9n q=12
 
 * Wiring outside the drawn core, estimated
 xwiresrc   src vss   cparasitic C=10f

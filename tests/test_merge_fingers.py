@@ -29,6 +29,15 @@ def test_fingers_of_one_device_merge_with_their_sides_summed():
     assert "pd=9u" in words and "ps=6u" in words
 
 
+def test_every_merged_device_keeps_its_full_capacitance():
+    merged = devices(merge(CASE))
+    for name in ("X1", "X4"):
+        assert merged[name].count("pre_layout=1") == 1
+        assert "pre_layout=0" not in merged[name]
+    lone = devices(merge("X9 d g s vss sg13_lv_pmos ad=0.5p pd=3u as=0.4p ps=2u w=1u l=0.13u\n"))
+    assert "pre_layout=1" in lone["X9"]
+
+
 def test_other_gate_and_other_devices_stay_apart():
     merged = devices(merge(CASE))
     assert "ng=1" in merged["X4"]
