@@ -36,6 +36,8 @@ build/netlist/%.spice: xschem/%.sch
 # resistor, so the layer is added to the GDS afterwards.
 layout: build/gds/rf_core.gds
 
+# The script also writes the current-density table, rf_core_rules.txt, and
+# the fill exclusion, rf_core_nofill.gds, beside the GDS.
 build/gds/rf_core.gds: layout/rf_core.tcl layout/extblock.py
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rf_core.tcl < /dev/null
@@ -75,8 +77,10 @@ build/setup.stamp: requirements.txt
 	@touch $@
 
 # Main job, tests and sign-off
+# --samples 0 leaves out the mismatch rows, so the calibration runs once,
+# at the typical corner, on one core.
 calibrate: all setup
-	signoff sim signoff/crux_tune.toml calibration --corner tt
+	signoff sim signoff/crux_tune.toml calibration --corner tt --samples 0 -j 1
 
 test: all setup
 	$(PYTHON) -m pytest -q
@@ -97,17 +101,30 @@ crossings: all setup
 	done
 	$(PYTHON) crossings/table.py rf det_hold detector_loop detector_start detector_off
 
+# signoff sim kept whatever its rows say
+# signoff sim exits 1 when a row misses, as it does when a run fails. The
+# writers run whenever signoff could run, the missed rows are listed after
+# them, and a row with no value still fails the target.
+SIM_KEPT    := PYTHONPATH=python $(PYTHON) -m crux_measure.signoff_sim run
+ROWS_MISSED := PYTHONPATH=python $(PYTHON) -m crux_measure.signoff_sim rows
+
 # Touchstone files after calibration, every corner
+TOUCHSTONE_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+
 touchstone: all setup
-	signoff sim signoff/crux_tune.toml rf --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j 5
+	rm -f build/touchstone/*.s2p
+	$(SIM_KEPT) build/touchstone/signoff.log signoff/crux_tune.toml rf \
+	  --corner $(TOUCHSTONE_CORNERS) --samples 0 -j 5
 	PYTHONPATH=python $(PYTHON) python/crux_measure/touchstone.py build/signoff/crux_tune.sim.rf/spec/rf build/touchstone
+	@$(ROWS_MISSED) build/touchstone/signoff.log
 
 # Datasheet curves from the typical corner
 datasheet: all setup
-	signoff sim signoff/crux_tune.toml rf --corner tt --samples 0
-	signoff sim signoff/crux_tune.toml calibration --corner tt --samples 0
+	$(SIM_KEPT) build/datasheet/rf.log signoff/crux_tune.toml rf --corner tt --samples 0
+	$(SIM_KEPT) build/datasheet/calibration.log signoff/crux_tune.toml calibration --corner tt --samples 0
 	$(PYTHON) doc/curves.py
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/rf_core.gds doc/figures/layout.png
+	@$(ROWS_MISSED) build/datasheet/rf.log build/datasheet/calibration.log
 
 # Model search over mismatch seeds, outside CI
 # Thirty mismatch samples of the model bench at each corner give the spread

@@ -80,8 +80,8 @@ Temperature                 -20 to 85 C
 Reference current iref      100 uA
 Search clock                100 MHz
 Calibration tone            -30 dBm at 3.55 GHz through 50 ohm
-Lg (off-chip)               4.4 nH, Q 25 at 3.55 GHz
-Ls, Ld (lumped)             1.0 nH Q 15, 3.04 nH Q 12 at 3.55 GHz
+Lg (off-chip)               3.9 nH, Q 25 at 3.55 GHz
+Ls, Ld (lumped)             1.15 nH Q 15, 2.9 nH Q 12 at 3.55 GHz
 Source and load             50 ohm
 ==========================  =========================================
 
@@ -250,9 +250,31 @@ Space beside wide Metal5               0.24 um     1.000 um   0.760 um
 
 No two wide Metal1 lines face each other over a run above 1 um, and the
 layout has no wide TopMetal2 line. The figures were printed by ``make
-layout`` on commit ca06d86. Summed from the extracted coupling capacitors at
-the first sizes of the core, the drawn wiring carried 29.8 fF on M1's gate
-and 43.7 fF on the drain, against the 20 and 40 fF that the plan budgeted.
+layout`` on commit COMMIT_CODE. Summed from the extracted coupling
+capacitors, the drawn wiring carries 38.1 fF on M1's gate (10.2 fF of it to
+src, which Cex absorbs) and 43.6 fF on the drain, against the 20 and 40 fF
+that the plan budgeted.
+
+Beyond the kit's DRC and LVS, the drawn core meets two rules that signoff
+does not check, as rows of ``signoff/rf_core.toml``. The kit's antenna deck
+reports no violation, with a kit antenna diode on vcas. Every DC path
+carries its current within the kit's limits at 105 C, and the largest ratio
+of current to limit is 0.833, on the Metal3 straps of M1's and M2's drains,
+at 7.0 mA in M1.
+
+The chip around rf_core must provide the following:
+
+- A supply clamp between vdd and vss near the rfin pad, since the pad's ESD
+  diodes discharge into the rails.
+- Fill kept off the amplifier. ``make layout`` writes the kit's nofill layers
+  (Activ, GatPoly and Metal1 to TopMetal2) over the amplifier and its RF
+  wiring as a cell of its own, build/gds/rf_core_nofill.gds, a box from
+  (0, 0) to (241.61, 53.80) um that is placed at rf_core's origin. It is
+  kept out of rf_core.gds because Magic reads those layers back as
+  obstructions.
+- An ESD review of M1's gate. The gate sits behind the 4 pF DC block, which
+  couples about 90% of the pad's excursion onto it, and only the pad's
+  diodes limit that excursion.
 
 8 Logic
 =======
@@ -298,10 +320,17 @@ Both are estimates from the flow's report, not from a simulation.
 ============
 
 One own row is not met. With 30 fF added on top of the drawn wiring of M1's
-gate, the worst S11 in band is -8.29 dB at ss_hot against the -10 dB that
-the design review asked for (row c1_s11_gate30). Three recorded attempts on
-Lg did not close it, and Lg stays at 4.4 nH, which gives the specification's
-S11 row its best worst corner. The stretch rows of S11 at tt (-12 dB) and of
-the transient's CPU time are missed. Because of the open row,
-``signoff run signoff/crux_tune.toml --release`` ends SIGNOFF FAIL, and no
-release is cut.
+gate, the worst S11 in band is -9.48 dB at ss_hot against the -10 dB that
+the design review asked for (row c1_s11_gate30). Recorded attempts on Lg and
+Ls reached -9.83 dB only with S21 below its worst-corner target, and the
+pad and ESD shunt ahead of the DC block hold the match's real part near
+34 ohm, so Lg stays at 3.9 nH and Ls at 1.15 nH. The stretch rows of S11 at
+tt (-12 dB) and of the transient's CPU time are missed. Because of the open
+row, ``signoff run signoff/crux_tune.toml --release`` ends SIGNOFF FAIL, and
+no release is cut.
+
+Two estimates are not in the benches. The gate resistance that the
+capacitance-only extraction leaves out, about 4 ohm, costs about 0.1 dB of
+noise figure and 0.08 dB of S21. The kit's RF variant of the MOS model
+(rfmode=1), which the benches do not use, gives 1.5 dB more noise figure and
+1.5 dB less S21 at tt on the schematic, and is not yet explained.

@@ -337,7 +337,8 @@ gate, bulk, size and source/drain nets into one device with ng fingers and
 their junction areas, as the schematic's ng does, and keeps every extracted
 capacitor. Note that the extracted devices carry pre_layout=0, which takes
 out part of the overlap capacitance that an extraction is expected to add,
-so the extracted S21 lies about 1 dB above the schematic's.
+so the extracted S21 lay about 1 dB above the schematic's until section
+1.50.
 
 1.37 signoff extract needs the own extraction to exist
 ------------------------------------------------------
@@ -493,6 +494,306 @@ through sg13g2_buf_2 as every other control, and the tt run gave the same
 held levels to 1 uV (124.5 CPU seconds for the model run, on an idle
 machine).
 
+1.50 The extracted core was lighter than the schematic
+------------------------------------------------------
+
+``signoff extract`` writes pre_layout=0 on every MOS. In the kit's model that
+shortens the overlap and drops the gate-to-contact fringe, which an
+extraction is then expected to add, and Magic adds little of it: M1's Cgs at
+tt falls from 114 to 78 fF and its Cgd from 108 to 74 fF. The extracted core
+therefore looked about 1 dB better than its own schematic. merge_fingers.py
+now writes pre_layout=1 on every merged device, so the extracted netlist
+keeps the model's full device capacitance and adds the drawn wiring on top.
+
+The table below gives the three netlists side by side at the sizes of commit
+fcc65f3 (Lg 4.4 nH, Ls 1.0 nH, Ld 3.04 nH), from ``signoff sim
+signoff/crux_tune.toml rf`` (the schematic with ``--schematic``, on a copy
+whose gate load names the schematic's node). S21 is at the AC best code, the
+worst S11 is over 3.3 to 3.8 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 10 12 10
+
+   * - Netlist, corner
+     - S21 3.3 GHz (dB)
+     - S21 3.55 GHz (dB)
+     - S21 3.8 GHz (dB)
+     - NF (dB)
+     - Worst S11 (dB)
+     - AC best code
+   * - Schematic, tt
+     - 13.64
+     - 14.81
+     - 12.81
+     - 1.15
+     - -13.24
+     - 4
+   * - Extracted, pre_layout=0, tt
+     - 14.35
+     - 15.93
+     - 14.05
+     - 1.08
+     - -10.98
+     - 3
+   * - Extracted, pre_layout=1, tt
+     - 13.18
+     - 14.69
+     - 13.09
+     - 1.27
+     - -9.21
+     - 2
+   * - Schematic, ss_hot
+     - 13.07
+     - 14.08
+     - 12.21
+     - 1.48
+     - -10.91
+     - 3
+   * - Extracted, pre_layout=0, ss_hot
+     - 13.89
+     - 15.11
+     - 13.28
+     - 1.38
+     - -10.26
+     - 2
+   * - Extracted, pre_layout=1, ss_hot
+     - 12.63
+     - 13.90
+     - 12.41
+     - 1.64
+     - -7.89
+     - 1
+
+With pre_layout=1 the extracted S21 at 3.55 GHz and the noise figure lie at
+or below the schematic's, and the heavier drain moves the AC best code down
+by one. S21 at 3.8 GHz stays above the schematic's because the schematic's
+best code sits one step higher, which takes the tank further from 3.8 GHz.
+The locked s11_band row (-9 dB) failed at ss_hot, so the match and the bank
+were retuned on this netlist (section 1.51).
+
+1.51 Match and bank retuned on the full-capacitance core
+-------------------------------------------------------
+
+The extracted core with pre_layout=1 was swept over Lg, Ls and Ld, and over
+M1's current through the replica's width, with ``signoff sim
+signoff/crux_tune.toml rf`` on copies of the project at commit d11c6da's
+layout. The table gives the worst figure over the corners run (all five
+where the first column says so, otherwise tt and ss_hot) and Zin at the rf
+port at 3.55 GHz at tt, which holds Lg's 3.5 ohm of loss in series.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 11 11 11 11 12
+
+   * - Lg, Ls, Ld (nH)
+     - Zin at tt (ohm)
+     - S21 3.55 GHz (dB)
+     - Worst S11 (dB)
+     - NF (dB)
+     - S11, 30 fF more (dB)
+     - Best code at tt
+   * - 4.4, 1.0, 3.04 (five)
+     - 32.6+15.0j
+     - 13.90
+     - -7.89
+     - 1.64
+     - -6.71
+     - 2
+   * - 4.0, 1.0, 3.04
+     - 33.8+5.6j
+     - 14.10
+     - -9.58
+     - 1.52
+     - -8.10
+     - 2
+   * - 4.0, 1.15, 3.04
+     - 35.2+2.2j
+     - 13.64
+     - -10.69
+     - 1.52
+     - -8.91
+     - 2
+   * - 4.0, 1.3, 3.04
+     - 36.1-1.1j
+     - 13.21
+     - -11.44
+     - 1.53
+     - -9.60
+     - 2
+   * - 4.0, 1.15, 2.9 (five)
+     - 33.9+2.5j
+     - 13.54
+     - -10.88
+     - 1.53
+     - -9.05
+     - 3
+   * - 4.0, 1.2, 2.9 (five)
+     - 34.3+1.4j
+     - 13.40
+     - -11.00
+     - 1.54
+     - -9.30
+     - 3
+   * - 3.9, 1.15, 2.9 (five)
+     - 33.8+0.3j
+     - 13.56
+     - -10.61
+     - 1.51
+     - -9.44
+     - 3
+   * - 3.8, 1.2, 2.9 (five)
+     - 34.1-3.0j
+     - 13.43
+     - -10.17
+     - 1.49
+     - -9.76
+     - 3
+   * - 3.7, 1.25, 2.9 (five)
+     - 34.3-6.3j
+     - 13.28
+     - -9.65
+     - 1.47
+     - -9.40
+     - 3
+
+The real part hardly moves. Ls from 1.0 to 1.3 nH adds 2.3 ohm and costs
+0.9 dB of S21. M1's current, raised by a narrower replica finger (2.4 and
+2.3 um against 2.5 um, with Lg 4.0, Ls 1.2 and Ld 2.9 nH at tt, ss_hot and
+ff_hot), went from 5.94 to 6.19 and 6.47 mA at tt, added 0.1 ohm and 0.08 and
+0.16 dB of S21 at ss_hot, and at 2.3 um drew 7.06 mA at ff_hot, above the
+7.0 mA of row r1_m1_current. Less Miller capacitance on the gate, from M2 at
+128 fingers instead of 64, lifted the real part at tt from 37.8 to 43.8 ohm
+on the schematic, but on the extracted core it stayed at 33.5 to 34.7 ohm,
+and its heavier drain needed Ld at 2.55 nH to bring the best code back to 3
+(worst S21 13.85 dB, worst S11 -10.45 dB, S11 with 30 fF more -8.89 dB over
+the five corners), so M2 stays at 64 fingers. With M1's C1 near the peak of
+section 3, the pad and ESD shunt ahead of the DC block sets the ceiling of
+about 34 ohm at the port, and no lever within the power and current rows
+moves it by more than 3 ohm.
+
+Lg 3.9 nH, Ls 1.15 nH and Ld 2.9 nH meet every worst-corner target of the
+plan on this netlist (S21 13.5 dB, S11 -10 dB, NF 3.6 dB) and put the AC
+best code at 3 at tt. On the final layout, with the gate fed from its
+centre (section 1.54), they give over the five corners S21 of 13.59 dB at
+3.55 GHz and 11.87 dB at the band edges, worst S11 -10.50 dB, NF 1.50 dB and
+-9.48 dB with 30 fF more on the gate, with the AC best code at 3 at tt. The
+row c1_s11_gate30 stays open. Three attempts on the final layout, Lg and Ls
+at 3.8 and 1.15, 3.8 and 1.2, and 3.85 and 1.2 nH, gave -9.66, -9.67 and
+-9.83 dB at their worst corners, and the last two lower S21 to 13.45 and
+13.44 dB, below its target.
+
+1.52 Drain path over the kit's current density
+----------------------------------------------
+
+The drawn drain path carried 7.3 mA/um on 0.82 um of Metal3, against the
+kit's 2 mA/um on Metal2 to Metal5 at 105 C, and the drain's via stack had one
+TopVia1 (1.4 mA) for 6 mA. The d1 and drain straps are now 4.2 um of Metal3,
+the drain stack to the tank bus holds 72 Via3, 72 Via4 and 16 TopVia1, and
+src is a Metal4 band with two legs to its pin. ``make layout`` writes
+build/gds/rf_core_rules.txt, one line for each DC path with its drawn width
+or cut count, its current and the kit's limit, at 7.0 mA in M1, the most that
+row r1_m1_current allows. An inner column carries two fingers' share and a
+strap carries the whole current at its end. The main paths are listed in
+the following table, from ``make layout`` on the landing commit.
+
+=======================  ==========  ============  ============  =====
+Path                     Layer       Width or cuts Current (mA)  Ratio
+=======================  ==========  ============  ============  =====
+d1 strap (M1 to M2)      Metal3      4.2 um        7.0           0.833
+drain strap (M2)         Metal3      4.2 um        7.0           0.833
+src neck, both legs      Metal4      4.8 um        7.0           0.729
+src band, each side      Metal4      2.57 um       3.5           0.681
+M2 column                Via1, Via2  1 each        0.219         0.547
+M1 column                Via1, Via2  1 each        0.189         0.473
+vss ring                 Metal1      0.16 um       0.14          0.389
+drain stack              TopVia1     16            7.0           0.312
+drain stack              Via3, Via4  72 each       7.0           0.243
+drain riser              TopMetal1   2.0 um        7.0           0.233
+tank bus                 TopMetal1   3.0 um        7.0           0.156
+=======================  ==========  ============  ============  =====
+
+Contacts, the iref and vcas bias paths and the rppd bodies are at 0.37 or
+below. The bench drawn of ``signoff/rf_core.toml`` reads the table, runs an
+operating point of the extracted core with Ls and Ld shorted at each corner,
+and scales every ratio by M1's current over 7.0 mA where it draws more: at
+ff_hot M1 draws 7.22 mA there, so em_ratio_max is 0.86 (``signoff sim
+signoff/rf_core.toml drawn --corner ff_hot``).
+
+1.53 vcas failed the antenna rule
+---------------------------------
+
+The kit's antenna deck (``run_drc.py --antenna_only``) failed Ant.b on all
+64 gates of M2, from the TopMetal1 and TopMetal2 plates of the vcas filter
+capacitors (ratio about 262 against 200). A kit dantenna of 0.78 by 0.78 um
+now joins vcas on Metal2 just above M2's ring, with a 0.05 um Metal1 frame
+and a Via1 drawn by the script, since the generator leaves out the Via1 at
+that size. The diode is in lna_core's schematic, so LVS sees it. The deck
+now reports no violation. The fault no_vcas_diode removes the diode and
+brings back the 128 Ant.b violations.
+
+1.54 Gate node and gate resistance
+----------------------------------
+
+M1's gate bus, 37.4 um of 0.29 um Metal2, was fed from its left end. It is
+now fed at its centre by a 1.7 um TopMetal1 strip from Cex that drops in a
+window of the src band, below M1's ring, and rises to the bus on a short
+Metal2 tap, so the farthest finger is 18.7 um away. The first cut of the
+drop had 0.8 um pads, so two by two cuts on each of Via2 to Via4 and one
+TopVia1 put about 9 ohm in series with the gate (9 ohm a Via1 to Via4 cut
+and 2.2 ohm a TopVia1 in the kit's Magic technology). The pads now fill the
+window, with 20 cuts a level and four TopVia1 (about 1.9 ohm).
+
+The drawn gate carries 38.1 fF, against 32.4 fF before and the 20 fF
+budget: 21.3 fF to vss (about 7.1 fF of it the edge of Cdc's top plate,
+which Magic does not see shielded by the MIM), 10.2 fF to src, 3.9 fF to
+rfin and 2.7 fF to M1's drain. The 10.2 fF to src is in parallel with Cex,
+so Cex is drawn at 85 fF (7.52 um), which keeps 95 fF from gate to source.
+The remaining 27.9 fF stays over budget, and the match was retuned with it
+(section 1.51).
+
+Magic's extraction carries no resistance. Estimated from the drawn geometry
+with the kit's sheet resistances, the centre-fed bus gives about 0.95 ohm
+(two halves of 5.7 ohm, each a third as a distributed line), the poly
+fingers about 0.9 ohm (silicided GatPoly at 7 ohm/sq, 2.5 by 0.13 um,
+contacted at one end, with its contact and Via1, 74 in parallel), the
+TopMetal1 strip 0.3 ohm and the drop 1.9 ohm, so about 4 ohm in all. A
+resistor in series with M1's gate on the schematic (``signoff sim
+signoff/crux_tune.toml rf --schematic`` on a copy) cost the following.
+
+==========  ===============  ===============  ================  ================
+Resistor    NF at tt (dB)    NF at ss_hot     S21 at tt (dB)    S21 at ss_hot
+==========  ===============  ===============  ================  ================
+0           1.089            1.389            14.019            13.333
+2 ohm       1.138            1.441            13.975            13.292
+4 ohm       1.187            1.494            13.932            13.252
+==========  ===============  ===============  ================  ================
+
+The estimate of 4 ohm thus costs about 0.1 dB of noise figure and 0.08 dB of
+S21, which the rf bench does not add. The worst extracted figures (NF
+1.50 dB, S21 13.59 dB at 3.55 GHz) leave room for it against the NF target
+of 3.6 dB, but not the 0.09 dB of S21 above its 13.5 dB worst-corner target.
+
+The kit's MOS model has an RF variant (rfmode=1) that adds its own gate and
+substrate networks. On the same schematic copy it raised the noise figure
+at tt from 1.09 to 2.57 dB and lowered S21 from 14.02 to 12.53 dB, while a
+series gate resistor of 40 ohm cost only 0.91 dB of noise figure, so most of
+that cost is not the gate resistance. The benches use the kit's default,
+rfmode=0, and the difference is listed as an open question in the datasheet.
+
+1.55 Fill exclusion read back as obstruction
+--------------------------------------------
+
+Magic reads the kit's nofill layers (Activ.nofill, GatPoly.nofill and
+Metal1.nofill to TopMetal2.nofill, datatype 23) back as obstruction types.
+A full box of them in rf_core erased poly, diffusion and rppd and failed
+LVS, and metal blocks alone passed DRC and LVS but shielded the substrate in
+the extraction, so M1's gate read 8 fF instead of 36 fF. ``make layout``
+therefore writes the fill exclusion as a cell of its own,
+build/gds/rf_core_nofill.gds, a box from (0, 0) to (241.61, 53.80) um over
+the amplifier and its RF wiring on all nine layers, which the chip places
+at rf_core's origin.
+
 2 Simulation cost
 =================
 
@@ -644,7 +945,8 @@ pad and ESD shunt, and it hardly moves with Cex, M1's width or Ls. Cex moves
 the imaginary part, which Lg tunes out. Without Cex the extracted core's worst
 in-band S11 is -6.9 to -7.2 dB at the five corners, against -10.1 dB or better
 with it (``signoff sim signoff/crux_tune.toml rf`` on a copy with the fault
-no_cex applied and on the project, both extracted).
+no_cex applied and on the project, both extracted with pre_layout=0, before
+section 1.50).
 
 4 Crossings
 ===========

@@ -248,3 +248,68 @@ arithmetic. The table below gives each finding with its fix and cover.
      - A kit rppd from rfout to vss gives the output a DC path.
      - locked row stability
 
+
+3 Review of the whole IP
+========================
+
+The whole IP, as signed off with one open own row, was read with its
+extracted netlist, its layout script and the kit's rules that signoff does
+not check. The table below gives each finding with its fix and cover. Rows
+named in the last column are in ``signoff/crux_tune.toml`` or
+``signoff/rf_core.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The extracted core was optimistic. Its MOS carried pre_layout=0, which
+       leaves the gate-to-contact fringe and part of the overlap to an
+       extractor that restores little of it, so M1's gate was about 65 fF
+       lighter than on the schematic and S21 read about 1 dB high. With the
+       full capacitance the locked s11_band row failed at ss_hot.
+     - serious
+     - The project's merged netlist simulates every MOS with pre_layout=1,
+       and Lg, Ls and Ld were retuned on it (Lg 3.9 nH, Ls 1.15 nH, Ld
+       2.9 nH).
+     - every RF row of crux_tune on the extracted core; unit test
+       ``tests/test_merge_fingers.py``; the three-netlist table and the
+       retuning sweep in the design notes (sections 1.50 and 1.51)
+   * - E2
+     - The drain path broke the kit's current-density rules (7.3 mA/um on
+       0.82 um of Metal3, one TopVia1 for 6 mA).
+     - serious
+     - Wider straps and more vias on every DC path. The layout script
+       writes each path's ratio of current to limit from its drawn widths
+       and via counts.
+     - row ``e2_current_density`` (drawn.em_ratio_max, at most 1); the
+       current-density table in the design notes
+   * - E3
+     - vcas failed the antenna rule Ant.b on all 64 M2 fingers (ratio about
+       262 against 200).
+     - serious
+     - A kit antenna diode on vcas, and the kit's antenna deck run on the
+       drawn core.
+     - row ``e3_antenna`` (drawn.antenna_violations, 0); fault
+       ``no_vcas_diode`` (spec:e3_antenna)
+   * - E4
+     - The gate carried 32.4 fF of wiring against 20 fF, its bus was fed
+       from one end, and the quoted wiring figures were stale.
+     - moderate
+     - The gate bus is fed from its centre, Cex absorbs the gate-source
+       coupling, and the gate resistance is estimated with its noise cost.
+     - rf bench on the extracted core; the gate estimate in the design
+       notes
+   * - E5
+     - Nothing kept chip fill off the amplifier, and M1's gate sits behind
+       the DC block with the pad's ESD excursion on it.
+     - moderate
+     - The kit's nofill layers cover the amplifier and its RF wiring, and
+       the datasheet states what the chip around the IP must provide.
+     - layout script (the covered box is printed by ``make layout``);
+       datasheet, section on layout

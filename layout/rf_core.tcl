@@ -11,7 +11,7 @@ set finger_l       0.13
 set m1_fingers     74
 set m2_fingers     64
 set cdc_side       51.6    ;# DC block
-set cex_side       7.96
+set cex_side       7.52
 set cout_side      14.28
 set ccas_side      63.25   ;# vcas decoupling in lna_core
 set r_w            0.5     ;# every rppd
@@ -28,6 +28,17 @@ set switch_fingers 4
 set pull_w         0.15
 set pull_l         2.0
 set control_side   11.55   ;# one a unit, on its bit line
+set diode_side     0.78    ;# antenna diode on vcas
+
+# ------------------------------------------------------------------------------
+# Design currents (mA)
+# ------------------------------------------------------------------------------
+# The amplifier's is the most M1 drain current that r1_m1_current allows at
+# any corner.
+
+set amp_ma         7.0
+set iref_ma        0.1
+set vcas_ma        0.04    ;# R_top and R_bottom
 
 # ------------------------------------------------------------------------------
 # Kit geometry (um)
@@ -40,6 +51,7 @@ set mim_margin    0.6     ;# Metal5 plate beyond MIM
 set ring_width    0.3
 set tm1_width     2.0     ;# TopMetal1 is 1.64 at least, wide and far apart
 set gap           1.0     ;# between blocks
+set strap_width   4.2     ;# Metal3 of d1 and drain, for amp_ma
 
 set out_gds build/gds/rf_core.gds
 
@@ -49,6 +61,28 @@ set out_gds build/gds/rf_core.gds
 
 proc on_grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# Cut arrays that Magic writes into a via area: border, size, space, and the
+# wider space of an area larger than the last figure both ways
+array set cut_rule {
+    contact {0.0   0.16 0.18 0.20 1.51}
+    via1    {0.005 0.19 0.22 0.29 1.42}
+    via2    {0.005 0.19 0.22 0.29 1.42}
+    via3    {0.005 0.19 0.22 0.29 1.42}
+    via4    {0.005 0.19 0.22 0.29 1.42}
+    via5    {0.1   0.42 0.42 0.42 1e9}
+    via6    {0.5   0.9  1.06 1.06 1e9}
+}
+
+proc cuts {layer width height} {
+    lassign $::cut_rule($layer) border size space wide large
+    if {min($width, $height) > $large} {set space $wide}
+    set count 1
+    foreach length [list $width $height] {
+        set count [expr {$count * int(floor(($length - 2 * $border + $space) / ($size + $space) + 1e-6))}]
+    }
+    return $count
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -61,19 +95,25 @@ proc rect {layer x1 y1 x2 y2} {
     if {[string match metal* $layer]} {
         lappend ::drawn [list $layer $xa $ya $xb $yb]
     }
+    if {[info exists ::cut_rule($layer)]} {
+        return [cuts $layer [expr {$xb - $xa}] [expr {$yb - $ya}]]
+    }
 }
 
-# Metals lo to hi over the box, with vias between them. TopVia1 needs
-# 0.42 um of TopMetal1 around it, so it is drawn well inside the box.
+# Metals lo to hi over the box, with vias between them; returns the cuts of
+# each via level. TopVia1 needs 0.42 um of TopMetal1 around it, so it is drawn
+# well inside the box.
 proc stack {lo hi x1 y1 x2 y2} {
     for {set level $lo} {$level <= $hi} {incr level} {
         rect metal$level $x1 $y1 $x2 $y2
     }
+    set counts {}
     for {set level $lo} {$level < $hi} {incr level} {
         set inset [expr {$level == 5 ? 0.36 : 0.06}]
-        rect via$level [expr {min($x1,$x2) + $inset}] [expr {min($y1,$y2) + $inset}] \
-            [expr {max($x1,$x2) - $inset}] [expr {max($y1,$y2) - $inset}]
+        lappend counts [rect via$level [expr {min($x1,$x2) + $inset}] [expr {min($y1,$y2) + $inset}] \
+            [expr {max($x1,$x2) - $inset}] [expr {max($y1,$y2) - $inset}]]
     }
+    return $counts
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -134,7 +174,7 @@ proc strap_columns {cx nf w cy parity y1 y2} {
 # Contacts on 30% of the finger width and each column's Metal2 stub on one
 # half only. Drains and sources then face each other on short Metal1 columns
 # and not at all on Metal2, which keeps the drain and gate wiring capacitance
-# low. Two contacts a column carry 75 uA each.
+# low. Returns the contacts, Via1 and Via2 cuts of a column.
 set contact_cover 30
 
 proc half_columns {cx nf w cy parity half} {
@@ -145,14 +185,16 @@ proc half_columns {cx nf w cy parity half} {
     for {set j $parity} {$j <= $nf} {incr j 2} {
         set x [column_x $cx $nf $j]
         rect metal2 [expr {$x - 0.1}] [expr {$cy + $sign * 0.05}] [expr {$x + 0.1}] [expr {$cy + $sign * $stub}]
-        rect via1 [expr {$x - 0.1}] [expr {$cy + $sign * 0.1}] [expr {$x + 0.1}] [expr {$cy + $sign * ($metal - 0.05)}]
-        rect via2 [expr {$x - 0.1}] [expr {$cy + $sign * 0.5}] [expr {$x + 0.1}] [expr {$cy + $sign * 0.9}]
+        set via1 [rect via1 [expr {$x - 0.1}] [expr {$cy + $sign * 0.1}] [expr {$x + 0.1}] [expr {$cy + $sign * ($metal - 0.05)}]]
+        set via2 [rect via2 [expr {$x - 0.1}] [expr {$cy + $sign * 0.5}] [expr {$x + 0.1}] [expr {$cy + $sign * 0.9}]]
     }
+    return [list [cuts contact 0.16 [expr {2 * $metal - 0.1}]] $via1 $via2]
 }
 
 # Metal2 buses over the gate pads above and below, or over one row of them
-# (buses top or bottom), and a strap at one end that joins them. With the
-# bottom row only, the strap rises 1.5 um above the centre to meet the feed.
+# (buses top or bottom), and a strap at one end (side left or right, or none)
+# that joins them. With the bottom row only, the strap rises 1.5 um above the
+# centre to meet the feed.
 proc gate_buses {cx nf w cy side {buses both}} {
     global pitch
     set top1 [expr {$cy + $w / 2.0 + 0.075}]
@@ -163,10 +205,13 @@ proc gate_buses {cx nf w cy side {buses both}} {
         set x1 [expr {[column_x $cx $nf 0] - 0.61}]
         set x2 [expr {$x1 + 0.3}]
         set first $x1
-    } else {
+    } elseif {$side eq "right"} {
         set x2 [expr {[column_x $cx $nf $nf] + 0.61}]
         set x1 [expr {$x2 - 0.3}]
         set last $x2
+    } else {
+        set x1 $first
+        set x2 $last
     }
     set low  [expr {2 * $cy - $top2}]
     set high $top2
@@ -180,7 +225,9 @@ proc gate_buses {cx nf w cy side {buses both}} {
     } else {
         set low $top1
     }
-    rect metal2 $x1 $low $x2 $high
+    if {$side ne "none"} {
+        rect metal2 $x1 $low $x2 $high
+    }
     return [list $x1 $x2]
 }
 
@@ -200,9 +247,11 @@ proc ring_link {x1 y1 x2 y2} {
 }
 
 # Metal2 riser up to a channel line, with a via stack onto it
-proc riser {x y net {half 0.18}} {
-    global line line_w
-    rect metal2 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$line($net) + $line_w}]
+set riser_half 0.18
+
+proc riser {x y net} {
+    global line line_w riser_half
+    rect metal2 [expr {$x - $riser_half}] $y [expr {$x + $riser_half}] [expr {$line($net) + $line_w}]
     stack 2 4 [expr {$x - 0.25}] $line($net) [expr {$x + 0.25}] [expr {$line($net) + $line_w}]
 }
 
@@ -337,25 +386,21 @@ place cap_cmim [expr {($ex_x1 + $ex_x2) / 2}] $core_y w $cex_side l $cex_side
 # Cex bottom plate to the src strap
 stack 3 5 $ex_x2 $lower1 [expr {$ex_x2 + 0.8}] $lower2
 
-# Gate node: top plates of Cdc and Cex to M1's gate bus
-set gate_x1 [expr {$ex_x2 + 1.1}]
-set gate_x2 [expr {$gate_x1 + $tm1_width}]
-set gate_y1 [expr {$core_y + 0.5}]
-set gate_y2 [expr {$gate_y1 + $tm1_width}]
-stack 2 6 $gate_x1 $gate_y1 $gate_x2 $gate_y2
-rect metal6 [expr {($dc_x1 + $dc_x2) / 2}] $gate_y1 $gate_x2 $gate_y2
+# Column of the gate resistor, between Cex and M1
+set rg_x [expr {$ex_x2 + 1.1 + $tm1_width / 2}]
 
 # ------------------------------------------------------------------------------
 # M1 and M2
 # ------------------------------------------------------------------------------
-# Both arrays share the guard ring bar between them. M1's gate is fed from
-# the left and its drain strap runs right into M2's sources. Each gate is
+# Both arrays share the guard ring bar between them. M1's gate is fed at its
+# centre and its drain strap runs right into M2's sources. Each gate is
 # contacted on one side only, M1's on the src side and M2's on the d1 side,
 # which keeps the gates away from the nodes they would load. Straps are
 # Metal3 over the columns' Metal2 stubs, d1 above the centre line and src and
-# drain below it.
+# drain below it. The d1 and drain straps spread away from the centre line,
+# over the rings, to carry amp_ma.
 
-set m1_x [expr {$gate_x2 + $gap + [ring_half $m1_fingers]}]
+set m1_x [expr {$rg_x + $tm1_width / 2 + $gap + [ring_half $m1_fingers]}]
 set m2_x [expr {$m1_x + [ring_half $m1_fingers] + [ring_half $m2_fingers] - $ring_width}]
 set split "viasrc 0 viadrn 0 diffcov $contact_cover set_y_to_guard $ring_gap"
 place sg13_lv_nmos $m1_x $core_y w $w l $finger_l nf $m1_fingers guard 1 conn_gates 1 topc 0 {*}$split
@@ -368,35 +413,65 @@ set m1_last  [column_x $m1_x $m1_fingers $m1_fingers]
 set m2_first [column_x $m2_x $m2_fingers 0]
 set m2_last  [column_x $m2_x $m2_fingers $m2_fingers]
 
-rect metal3 [expr {$m1_first - 0.1}] $upper1 [expr {$m2_last - $pitch + 0.1}] $upper2
-half_columns $m1_x $m1_fingers $w $m1_cy 0 up
-half_columns $m2_x $m2_fingers $w $m2_cy 1 up
+set d1_top [expr {$upper1 + $strap_width}]
+rect metal3 [expr {$m1_first - 0.1}] $upper1 [expr {$m2_last - $pitch + 0.1}] $d1_top
+set m1_drain_cuts  [half_columns $m1_x $m1_fingers $w $m1_cy 0 up]
+set m2_source_cuts [half_columns $m2_x $m2_fingers $w $m2_cy 1 up]
 
 rect metal3 $ex_x2 $lower1 [expr {$m1_last - $pitch + 0.1}] $lower2
-half_columns $m1_x $m1_fingers $w $m1_cy 1 down
+set m1_source_cuts [half_columns $m1_x $m1_fingers $w $m1_cy 1 down]
 
-set m1_gate [gate_buses $m1_x $m1_fingers $w $m1_cy left bottom]
+set m1_gate [gate_buses $m1_x $m1_fingers $w $m1_cy none bottom]
 set m2_gate [gate_buses $m2_x $m2_fingers $w $m2_cy right top]
-rect metal2 [expr {$gate_x1 + 0.5}] $gate_y1 [lindex $m1_gate 1] [expr {$gate_y1 + 1.0}]
+set bus_y1 [expr {$m1_cy - $w / 2.0 - 0.365}]
+set bus_y2 [expr {$m1_cy - $w / 2.0 - 0.075}]
 
-# src: Metal4 over the strap, widened down to the pin
-set src_x1 [expr {$m1_first + $pitch - 0.1}]
-set src_x2 [expr {$m1_last - $pitch + 0.1}]
-rect metal4 $src_x1 $lower1 $src_x2 $lower2
-rect via3 [expr {$src_x1 + 0.06}] [expr {$lower1 + 0.06}] [expr {$src_x2 - 0.06}] [expr {$lower2 - 0.06}]
-rect metal4 [expr {$m1_x - 4.0}] 0 [expr {$m1_x + 4.0}] $lower2
-pin src metal4 [expr {$m1_x - 4.0}] 0 [expr {$m1_x + 4.0}] 0.5
+# src: a Metal4 band from Cex over M1's lower half and ring, down to the pin
+# through two legs around a window for the gate's drop
+set src_x1   [expr {$m1_first + $pitch - 0.1}]
+set src_x2   [expr {$m1_last - $pitch + 0.1}]
+set band_low 1.0
+set neck     4.0
+set window   1.6
+set window_top [expr {$core_y - $ring_y}]
+rect metal4 $ex_x2 $band_low [expr {$m1_x - $window}] $lower2
+rect metal4 [expr {$m1_x + $window}] $band_low $src_x2 $lower2
+rect metal4 [expr {$m1_x - $window}] $window_top [expr {$m1_x + $window}] $lower2
+set src_via3 [rect via3 [expr {$src_x1 + 0.06}] [expr {$lower1 + 0.06}] [expr {$src_x2 - 0.06}] [expr {$lower2 - 0.06}]]
+foreach side {-1 1} {
+    rect metal4 [expr {$m1_x + $side * $window}] 0 [expr {$m1_x + $side * $neck}] $band_low
+}
+pin src metal4 [expr {$m1_x - $neck}] 0 [expr {$m1_x + $neck}] 0.5
+
+# Gate node: a TopMetal1 strip from the top plates of Cdc and Cex along the
+# middle of the src band to a drop in its window, and a Metal2 tap up to the
+# centre of the gate bus. The band keeps the strip's fringe off the
+# substrate, and gate to source wiring only adds to Cex.
+set feed_half 0.85
+set feed_y    [expr {($band_low + $lower2) / 2}]
+set drop_half 1.5
+set drop_y    [expr {($window_top + 0.5) / 2}]
+rect metal6 [expr {($dc_x1 + $dc_x2) / 2}] [expr {$feed_y - $feed_half}] [expr {$m1_x + $drop_half}] [expr {$feed_y + $feed_half}]
+rect metal6 [expr {$m1_x - $drop_half}] [expr {$drop_y - $drop_half}] [expr {$m1_x + $drop_half}] $feed_y
+
+# Drop: four TopVia1 and pads below them that fill the window between the
+# src pin and band. The cuts of a 0.8 um stack put about 9 ohm in series
+# with the gate.
+stack 2 5 [expr {$m1_x - $window + 0.4}] 0.8 [expr {$m1_x + $window - 0.4}] [expr {$window_top - 0.3}]
+rect via5 [expr {$m1_x - 0.73}] [expr {$drop_y - 0.73}] [expr {$m1_x + 0.73}] [expr {$drop_y + 0.73}]
+rect metal2 [expr {$m1_x - 0.25}] $drop_y [expr {$m1_x + 0.25}] $bus_y2
 
 # ------------------------------------------------------------------------------
 # Gate resistor
 # ------------------------------------------------------------------------------
 
-set rg_x [expr {($gate_x1 + $gate_x2) / 2}]
-set rg_y [expr {$gate_y2 + $gap + $r_gate_l / 2 + 1.14}]
+# Metal2 down to the left end of M1's gate bus
+set rg_y [expr {$core_y + 2.5 + $gap + $r_gate_l / 2 + 1.14}]
 place rppd $rg_x $rg_y w $r_w l $r_gate_l bar 0
 set rg_bottom [expr {$rg_y - $r_gate_l / 2 - 0.425}]
 set rg_top    [expr {$rg_y + $r_gate_l / 2 + 0.425}]
-rect metal2 [expr {$rg_x - 0.18}] $gate_y2 [expr {$rg_x + 0.18}] $rg_bottom
+rect metal2 [expr {$rg_x - 0.18}] $bus_y1 [expr {$rg_x + 0.18}] $rg_bottom
+rect metal2 [expr {$rg_x - 0.18}] $bus_y1 [lindex $m1_gate 0] $bus_y2
 set core_top [expr {max($dc_y2, $rg_y + $r_gate_l / 2 + 1.45)}]
 
 # ------------------------------------------------------------------------------
@@ -410,6 +485,7 @@ set core_top [expr {max($dc_y2, $rg_y + $r_gate_l / 2 + 1.45)}]
 set bias_x0 [expr {$m1_x - [ring_half $m1_fingers] + 1.0}]
 set bias_y0 [expr {$core_y + $ring_y + $gap}]
 set rep_step [expr {2 * [ring_half 1] - $ring_width}]
+set tie_half 0.5
 set rep_y [expr {$bias_y0 + $rep_ring_y}]
 for {set i 0} {$i < 3} {incr i} {
     set x [expr {$bias_x0 + [ring_half 1] + $i * $rep_step}]
@@ -418,7 +494,7 @@ for {set i 0} {$i < 3} {incr i} {
     set drain  [expr {$x - $pitch / 2}]
     set source [expr {$x + $pitch / 2}]
     set bar [expr {[ring_half 1] - 0.15}]
-    rect metal1 $source [expr {$rep_y - 0.5}] [expr {$x + $bar + 0.08}] [expr {$rep_y + 0.5}]
+    rect metal1 $source [expr {$rep_y - $tie_half}] [expr {$x + $bar + 0.08}] [expr {$rep_y + $tie_half}]
     rect metal2 [expr {$x - 0.1}] [expr {$rep_y + $w / 2 + 0.075}] [expr {$x + 0.1}] [expr {$rep_y + $w / 2 + 0.8}]
     rect metal2 [expr {$x - 0.1}] [expr {$rep_y - $w / 2 - 0.075}] [expr {$x + 0.1}] [expr {$rep_y - $w / 2 - 0.8}]
     if {$i == 1} {
@@ -432,7 +508,7 @@ for {set i 0} {$i < 3} {incr i} {
 
 # Replica drain and gate to iref on Metal3
 set rep_drain [expr {$rep_x - $pitch / 2}]
-half_columns $rep_x 1 $w $rep_y 0 up
+set rep_drain_cuts [half_columns $rep_x 1 $w $rep_y 0 up]
 rect via2 [expr {$rep_x - 0.1}] [expr {$rep_y + $w / 2 + 0.085}] [expr {$rep_x + 0.1}] [expr {$rep_y + $w / 2 + 0.355}]
 set iref_x1 [expr {$rep_drain - 0.1}]
 set iref_x2 [expr {$rep_x + 0.1}]
@@ -474,7 +550,7 @@ rect metal2 [expr {$x - 0.18}] [expr {$res(top,bottom) - 0.18}] [expr {$x + 0.93
 # R_bottom: vss at the bottom, vcas at the top
 set x $res(bottom,x)
 rect metal2 [expr {$x - 0.18}] [expr {$res(bottom,bottom) + 0.1}] [expr {$x + 0.18}] [expr {$bias_y0 + 0.1}]
-ring_via $x [expr {$bias_y0 + 0.15}] down
+set bottom_via1 [ring_via $x [expr {$bias_y0 + 0.15}] down]
 
 set core_top [expr {max($core_top, $bias_top)}]
 
@@ -526,13 +602,33 @@ set ch_top [expr {$ch_y0 + ($index - 1) * $line_step + $line_w}]
 riser $rg_x $rg_top vbias
 riser [expr {$res(ref,x) + 0.75}] $res(ref,bottom) vbias
 riser [expr {$res(top,x) + 0.75}] $res(top,bottom) vcas
-riser $res(top,x) $res(top,top) vdd
+set vdd_cuts [riser $res(top,x) $res(top,top) vdd]
 riser $res(bottom,x) $res(bottom,top) vcas
-riser [expr {([lindex $m2_gate 0] + [lindex $m2_gate 1]) / 2}] [expr {$m2_cy + $w / 2 + 0.1}] vcas
+set vcas_x [expr {([lindex $m2_gate 0] + [lindex $m2_gate 1]) / 2}]
+riser $vcas_x [expr {$m2_cy + $w / 2 + 0.1}] vcas
 rect metal3 $iref_x1 [expr {$rep_y + 0.5}] $iref_x2 [expr {$line(iref) + $line_w}]
-rect via3 $iref_x1 [expr {$line(iref) + 0.06}] $iref_x2 [expr {$line(iref) + $line_w - 0.06}]
-ring_via $vss_x [expr {$bias_y0 + 0.15}] up
-riser $vss_x [expr {$bias_y0 + 0.15}] vss
+set iref_via3 [rect via3 $iref_x1 [expr {$line(iref) + 0.06}] $iref_x2 [expr {$line(iref) + $line_w - 0.06}]]
+set vss_via1  [ring_via $vss_x [expr {$bias_y0 + 0.15}] up]
+set vss_cuts  [riser $vss_x [expr {$bias_y0 + 0.15}] vss]
+
+# Antenna diode on vcas
+# The filter plates on vcas would charge M2's gates far beyond Ant.b while the
+# top metals are etched, so a dantenna joins the riser on Metal2 just above
+# M2's ring. Its generator leaves out the via to Metal2 at this size and ends
+# its ring's Metal1 flush with the outer contacts, so both are drawn here
+# (M1.c1).
+set diode_y [expr {$core_y + $ring_y + 1.8}]
+set diode_ring [expr {$diode_side / 2 + 0.44}]
+place dantenna $vcas_x $diode_y w $diode_side l $diode_side
+rect via1 [expr {$vcas_x - 0.1}] [expr {$diode_y - 0.1}] [expr {$vcas_x + 0.1}] [expr {$diode_y + 0.1}]
+set outer [expr {$diode_ring + 0.05}]
+set inner [expr {$diode_ring - 0.21}]
+foreach {x1 y1 x2 y2} [list -$outer -$outer $outer -$inner  -$outer $inner $outer $outer \
+                           -$outer -$outer -$inner $outer  $inner -$outer $outer $outer] {
+    rect metal1 [expr {$vcas_x + $x1}] [expr {$diode_y + $y1}] [expr {$vcas_x + $x2}] [expr {$diode_y + $y2}]
+}
+set half [expr {$diode_side / 2}]
+lappend diffs [list [expr {$vcas_x - $half}] [expr {$diode_y - $half}] [expr {$vcas_x + $half}] [expr {$diode_y + $half}]]
 
 # ------------------------------------------------------------------------------
 # Tank bank
@@ -570,11 +666,14 @@ foreach net {b0 b1 b2} {
     incr index
 }
 
-# Drain strap to the tank bus
-rect metal3 [expr {$m2_first - 0.1}] $drain1 $tank_x2 $drain2
-half_columns $m2_x $m2_fingers $w $m2_cy 0 down
-stack 3 6 $tank_x1 [expr {$drain2 - $tm1_width}] $tank_x2 $drain2
-rect metal6 $tank_x1 [expr {$drain2 - $tm1_width}] $tank_x2 $tank_y2
+# Drain strap to the tank bus, through a stack that reaches back over the
+# gap to M2's ring
+set drain_low  [expr {$drain2 - $strap_width}]
+set tank_stack [expr {$tank_x2 - 2 * $tm1_width}]
+rect metal3 [expr {$m2_first - 0.1}] $drain_low $tank_x2 $drain2
+set m2_drain_cuts [half_columns $m2_x $m2_fingers $w $m2_cy 0 down]
+set tank_cuts [stack 3 6 $tank_stack $drain_low $tank_x2 $drain2]
+rect metal6 $tank_x1 $drain_low $tank_x2 $tank_y2
 
 # vdd from the channel down to the pull-ups
 rect metal2 $vdd_link $trunk_y1 [expr {$vdd_link + 0.3}] [expr {$line(vdd) + $line_w}]
@@ -729,6 +828,120 @@ foreach net {b0 b1 b2} {
 }
 
 # ------------------------------------------------------------------------------
+# Fill keep-out
+# ------------------------------------------------------------------------------
+# The amplifier, the bank and their RF wiring lie below the channel, and fill
+# there would load the gate, drain and tank, so every fill layer is blocked
+# over that band, in a cell of its own that goes into its own GDS and joins
+# rf_core only where the chip is assembled.
+# Kept out of rf_core.gds on purpose: Magic reads nofill as obstruction types
+# on the planes of the layers they block. Over the devices they erase poly,
+# diffusion and rppd, which fails LVS, and on the metal planes they shield
+# the substrate, which took the extracted gate from 37 fF to 8 fF. The tech
+# keeps these types locked, so they are unlocked to paint.
+
+set nofill_gds [file join [file dirname $out_gds] rf_core_nofill.gds]
+set nofill_box [list 0 0 $x_right [expr {max($dc_y2, $tank_y2, $rep_y + $rep_ring_y)}]]
+load rf_core_nofill
+box values {*}[lmap value $nofill_box {format %sum [on_grid $value]}]
+tech unlock *
+foreach type {obsactive obspoly obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {
+    paint $type
+}
+tech revert
+load rf_core
+puts "nofill_box_um = [lmap value $nofill_box {format %.2f $value}]"
+
+# ------------------------------------------------------------------------------
+# Current density
+# ------------------------------------------------------------------------------
+# Limits at 105 C over 11 years, per um of width (held at the narrow width's
+# figure below it) or per cut. A strap that gathers the columns carries the
+# whole current at its end; an inner column carries two fingers' share.
+
+array set em_limit {
+    Metal1  {1.0 0.36}  Metal2  {2.0 0.3}  Metal3    {2.0 0.3}  Metal4  {2.0 0.3}
+    Metal5  {2.0 0.3}   rppd    {1.2 0}    TopMetal1 {15.0 0}   Cont    0.3
+    Via1    0.4         Via2    0.4        Via3      0.4        Via4    0.4
+    TopVia1 1.4
+}
+set em_paths {}
+
+# A wire's amount is its width in um, a via's its number of cuts
+proc em_path {name layer amount current} {
+    lassign $::em_limit($layer) per narrow
+    if {$narrow eq ""} {
+        set size "vias=$amount"
+        set limit [expr {$per * $amount}]
+    } else {
+        set size "width_um=[format %.3f $amount]"
+        set limit [expr {$per * max($amount, $narrow)}]
+    }
+    lappend ::em_paths [list $name $layer $size $current $limit]
+}
+
+# Amplifier
+set m1_column [expr {2 * $amp_ma / $m1_fingers}]
+set m2_column [expr {2 * $amp_ma / $m2_fingers}]
+foreach {name cuts current} [list m1_drain $m1_drain_cuts $m1_column m1_source $m1_source_cuts $m1_column \
+                                 m2_source $m2_source_cuts $m2_column m2_drain $m2_drain_cuts $m2_column] {
+    foreach layer {Cont Via1 Via2} count $cuts {
+        em_path ${name}_column $layer $count $current
+    }
+}
+em_path d1_strap       Metal3    [expr {$d1_top - $upper1}] $amp_ma
+em_path drain_strap    Metal3    [expr {$drain2 - $drain_low}] $amp_ma
+foreach layer {Via3 Via4 TopVia1} count $tank_cuts {
+    em_path drain_stack $layer $count $amp_ma
+}
+em_path drain_riser    TopMetal1 [expr {$tank_x2 - $tank_x1}] $amp_ma
+em_path tank_bus       TopMetal1 [expr {$tank_y2 - $tank_y1}] $amp_ma
+em_path src_band       Via3      $src_via3 $amp_ma
+em_path src_band       Metal4    [expr {$lower2 - $window_top}] [expr {$amp_ma / 2}]
+em_path src_neck       Metal4    [expr {2 * ($neck - $window)}] $amp_ma
+
+# Bias and supplies
+set vss_ma [expr {$iref_ma + $vcas_ma}]
+em_path iref_line      Metal4    $line_w $iref_ma
+em_path iref_line      Via3      $iref_via3 $iref_ma
+em_path iref_strap     Metal3    [expr {$iref_x2 - $iref_x1}] $iref_ma
+foreach layer {Cont Via1 Via2} count $rep_drain_cuts {
+    em_path replica_drain $layer $count $iref_ma
+}
+em_path replica_source Metal1    [expr {2 * $tie_half}] $iref_ma
+em_path vss_ring       Metal1    [expr {$ring_width - 0.14}] $vss_ma
+em_path vss_riser      Via1      $vss_via1 $vss_ma
+em_path vss_riser      Metal2    [expr {2 * $riser_half}] $vss_ma
+foreach layer {Via2 Via3} count $vss_cuts {
+    em_path vss_riser $layer $count $vss_ma
+}
+em_path vss_line       Metal4    $line_w $vss_ma
+em_path vdd_line       Metal4    $line_w $vcas_ma
+foreach layer {Via2 Via3} count $vdd_cuts {
+    em_path vdd_riser $layer $count $vcas_ma
+}
+em_path vdd_riser      Metal2    [expr {2 * $riser_half}] $vcas_ma
+em_path r_top          rppd      $r_w $vcas_ma
+em_path r_bottom       rppd      $r_w $vcas_ma
+em_path r_bottom       Via1      $bottom_via1 $vcas_ma
+
+set em_file [file join [file dirname $out_gds] rf_core_rules.txt]
+file mkdir [file dirname $em_file]
+set em_out [open $em_file w]
+set em_max 0.0
+foreach path $em_paths {
+    lassign $path name layer size current limit
+    set ratio [expr {$current / $limit}]
+    set em_max [expr {max($em_max, $ratio)}]
+    set text [format "path %s layer=%s %s current_ma=%.3f limit_ma=%.3f ratio=%.3f" $name $layer $size $current $limit $ratio]
+    puts $em_out $text
+    puts $text
+}
+puts $em_out [format "em_ratio_max = %.3f" $em_max]
+close $em_out
+puts [format "em_ratio_max = %.3f" $em_max]
+
+# ------------------------------------------------------------------------------
 # Kit-rule margins
 # ------------------------------------------------------------------------------
 # LU.b: every N+ area outside a well within 20 um of a substrate tie. The
@@ -841,4 +1054,6 @@ puts "layout_width_um = [format %.2f [expr {[lindex [box values] 2] - [lindex [b
 puts "layout_height_um = [format %.2f [expr {[lindex [box values] 3] - [lindex [box values] 1]}]]"
 file mkdir [file dirname $out_gds]
 gds write $out_gds
+load rf_core_nofill
+gds write $nofill_gds
 quit -noprompt

@@ -22,10 +22,11 @@ C {sg13g2_pr/rppd.sym} -400 120 0 0 {name=R1 w=0.5e-6 l=11.54e-6 model=rppd body
 C {devices/lab_pin.sym} -400 90 0 0 {name=l3 sig_type=std_logic lab=vbias}
 C {devices/lab_pin.sym} -400 150 0 0 {name=l4 sig_type=std_logic lab=g}
 T {6 kohm: with the 5 kohm in lna_bias, 56 ns on the 4.5 pF gate node, Cdc included} -360 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -50 200 0 0 {name=C2 model=cap_cmim w=7.96e-6 l=7.96e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -50 200 0 0 {name=C2 model=cap_cmim w=7.52e-6 l=7.52e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -50 170 0 0 {name=l7 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -50 230 0 0 {name=l8 sig_type=std_logic lab=src}
-T {Cex 95 fF sets the reactance that Lg tunes out. Re Zin at the pad
+T {Cex 85 fF, with the drawn core's 10 fF of gate-source wiring 95 fF in all,
+sets the reactance that Lg tunes out. Re Zin at the pad
 stays at 30 to 33 ohm for Cex of 0 to 200 fF, while Im Zin moves
 by 15 ohm from 0 to 95 fF. Without Cex the worst in-band S11
 of the extracted core rises to about -7 dB at every corner.} -10 150 0 0 0.2 0.2 {}
@@ -46,6 +47,10 @@ C {sg13g2_pr/cap_cmim.sym} -200 -250 0 0 {name=C4 model=cap_cmim w=63.25e-6 l=63
 C {devices/lab_pin.sym} -200 -280 0 0 {name=l19 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} -200 -220 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {6 pF: M2 gate at 7 ohm to vss at 3.55 GHz} -160 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/dantenna.sym} -350 -250 0 0 {name=D1 model=dantenna l=0.78u w=0.78u spiceprefix=X}
+C {devices/lab_pin.sym} -350 -280 0 0 {name=l27 sig_type=std_logic lab=vcas}
+C {devices/lab_pin.sym} -350 -220 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {antenna diode: the vcas plates reach 262 times M2's gate area} -520 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 -200 0 0 {name=C3 model=cap_cmim w=14.28e-6 l=14.28e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 -230 0 0 {name=l21 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 450 -170 0 0 {name=l22 sig_type=std_logic lab=rfout}

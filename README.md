@@ -91,8 +91,10 @@ SIGNOFF OPEN means that every failure is on the list of open items in
 `signoff/pending`.
 
 The main job builds the netlists and the logic and runs the calibration of
-the whole circuit at the typical corner. It prints the code found, the gain
-of every code and the supply power.
+the whole circuit once, at the typical corner and without mismatch samples,
+on one core. It prints the code found, the gain of every code and the supply
+power. On commit d11c6da, `make calibrate` took 27.5 minutes of wall time on
+one core (1620 s of CPU time) and found code 3, the AC best code, at 7.46 mW.
 
 ```
 make calibrate
@@ -126,6 +128,11 @@ notes. Other targets outside CI are listed in the following table.
 | `make touchstone` | S-parameters after calibration at each corner, `build/touchstone/*.s2p` |
 | `make datasheet` | the datasheet's curves in `doc/figures` (`doc/curves.py`, `layout/picture.py`) |
 | `make level-tables` | the logic testbench's level tables, `tests/cases/levels.txt` |
+
+`make touchstone` and `make datasheet` write their files even when a row
+misses, and then list the rows that missed. They fail when signoff cannot run
+or a row gets no value. `make datasheet` runs the calibration as well, and
+on commit d11c6da it took 28 minutes on one core.
 
 OpenROAD, Yosys and the flow scripts under `$FLOW_HOME` are needed for the
 flow bench.
