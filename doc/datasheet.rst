@@ -242,14 +242,14 @@ in the following table.
 Rule                                   Kit rule    Drawn      Margin
 =====================================  ==========  =========  ========
 N+ outside N-well to substrate tie     20 um max   2.28 um    17.72 um
+Space beside wide Metal1               0.22 um     8.580 um   8.360 um
 Space beside wide Metal2               0.24 um     0.280 um   0.040 um
 Space beside wide Metal3               0.24 um     0.260 um   0.020 um
-Space beside wide Metal4               0.24 um     1.700 um   1.460 um
+Space beside wide Metal4               0.24 um     0.300 um   0.060 um
 Space beside wide Metal5               0.24 um     1.000 um   0.760 um
 =====================================  ==========  =========  ========
 
-No two wide Metal1 lines face each other over a run above 1 um, and the
-layout has no wide TopMetal2 line. The figures were printed by ``make
+The layout has no wide TopMetal2 line. The figures were printed by ``make
 layout`` on commit COMMIT_CODE. Summed from the extracted coupling
 capacitors, the drawn wiring carries 38.1 fF on M1's gate (10.2 fF of it to
 src, which Cex absorbs) and 43.6 fF on the drain, against the 20 and 40 fF

@@ -307,7 +307,8 @@ guard ring 0.185 um from M1's gate bar. Contacts on 30% of each finger, each
 Metal2 stub on one half, the ring 1 um further out, gates contacted on one
 side and the tank bus above the units brought the gate to 29.8 fF and the
 drain to 43.7 fF (sums of the extracted coupling capacitors, first sizes),
-still above the 20 and 40 fF budgeted.
+still above the 20 and 40 fF budgeted. The final layout carries 38.1 and
+43.6 fF (section 1.54).
 
 1.35 Layout traps of the kit's generators
 -----------------------------------------
@@ -504,6 +505,8 @@ tt falls from 114 to 78 fF and its Cgd from 108 to 74 fF. The extracted core
 therefore looked about 1 dB better than its own schematic. merge_fingers.py
 now writes pre_layout=1 on every merged device, so the extracted netlist
 keeps the model's full device capacitance and adds the drawn wiring on top.
+Both configurations name this netlist under their extracted key, so no
+signed figure comes from signoff's own extraction with pre_layout=0.
 
 The table below gives the three netlists side by side at the sizes of commit
 fcc65f3 (Lg 4.4 nH, Ls 1.0 nH, Ld 3.04 nH), from ``signoff sim
@@ -683,6 +686,17 @@ at 3.8 and 1.15, 3.8 and 1.2, and 3.85 and 1.2 nH, gave -9.66, -9.67 and
 -9.83 dB at their worst corners, and the last two lower S21 to 13.45 and
 13.44 dB, below its target.
 
+At tt on the final sizes the schematic and the extracted core compare as
+follows (``signoff sim signoff/crux_tune.toml rf --corner tt``, with
+``--schematic`` on a copy whose gate load names the schematic's node). The
+peak S21 at 3.55 GHz is 14.59 dB on the schematic (code 4) and 14.50 dB on
+the extracted core (code 3), and the noise figure 1.07 and 1.16 dB. The row
+figure, the worst of the best code and its neighbours, reads 14.11 dB on the
+schematic against 14.29 dB, because the schematic lacks the drain wiring,
+sits one code higher and falls off faster at code 3. S11 (-10.56 against
+-11.04 dB) and S21 at 3.3 GHz (12.04 against 12.58 dB) read better on the
+extracted core, for which Lg and Ld were tuned.
+
 1.52 Drain path over the kit's current density
 ----------------------------------------------
 
@@ -793,6 +807,20 @@ therefore writes the fill exclusion as a cell of its own,
 build/gds/rf_core_nofill.gds, a box from (0, 0) to (241.61, 53.80) um over
 the amplifier and its RF wiring on all nine layers, which the chip places
 at rf_core's origin.
+
+1.56 Make targets stopped at a missed row
+-----------------------------------------
+
+``make touchstone`` wrote no Touchstone file, because ``signoff sim`` exits 1
+when a row misses (c1_s11_gate30) as well as when a run fails, and make
+stopped before the writer. ``make datasheet`` had the same shape. Both now
+run signoff through ``python/crux_measure/signoff_sim.py``, which keeps its
+output and exit status, lets the writers run when signoff could run, and
+then lists the missed rows. A row with no value, or an exit 1 with no missed
+row, still fails the target. ``make calibrate`` ran the typical corner and
+its five mismatch samples, 121 CPU minutes where one calibration was asked
+for. It now runs tt alone on one core, which took 27.5 minutes of wall time
+and 1620 s of CPU time on commit d11c6da on a machine shared with other runs.
 
 2 Simulation cost
 =================
@@ -946,7 +974,9 @@ the imaginary part, which Lg tunes out. Without Cex the extracted core's worst
 in-band S11 is -6.9 to -7.2 dB at the five corners, against -10.1 dB or better
 with it (``signoff sim signoff/crux_tune.toml rf`` on a copy with the fault
 no_cex applied and on the project, both extracted with pre_layout=0, before
-section 1.50).
+section 1.50). On the final core with pre_layout=1 the fault gives -8.36 dB
+at tt, against -11.04 dB with Cex (``signoff sim signoff/crux_tune.toml rf
+--corner tt``).
 
 4 Crossings
 ===========

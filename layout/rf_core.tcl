@@ -613,13 +613,14 @@ set vss_cuts  [riser $vss_x [expr {$bias_y0 + 0.15}] vss]
 
 # Antenna diode on vcas
 # The filter plates on vcas would charge M2's gates far beyond Ant.b while the
-# top metals are etched, so a dantenna joins the riser on Metal2 just above
-# M2's ring. Its generator leaves out the via to Metal2 at this size and ends
-# its ring's Metal1 flush with the outer contacts, so both are drawn here
-# (M1.c1).
+# top metals are etched, so a dpantenna joins the riser on Metal2 just above
+# M2's ring, its N-well tied to vdd. A dantenna's transit time (0.7 us in the
+# kit's model) slowed the whole-circuit transient about fourfold. The
+# generator leaves out the via to Metal2 at this size and ends its ring's
+# Metal1 flush with the outer contacts, so both are drawn here (M1.c1).
 set diode_y [expr {$core_y + $ring_y + 1.8}]
 set diode_ring [expr {$diode_side / 2 + 0.44}]
-place dantenna $vcas_x $diode_y w $diode_side l $diode_side
+place dpantenna $vcas_x $diode_y w $diode_side l $diode_side
 rect via1 [expr {$vcas_x - 0.1}] [expr {$diode_y - 0.1}] [expr {$vcas_x + 0.1}] [expr {$diode_y + 0.1}]
 set outer [expr {$diode_ring + 0.05}]
 set inner [expr {$diode_ring - 0.21}]
@@ -627,8 +628,12 @@ foreach {x1 y1 x2 y2} [list -$outer -$outer $outer -$inner  -$outer $inner $oute
                            -$outer -$outer -$inner $outer  $inner -$outer $outer $outer] {
     rect metal1 [expr {$vcas_x + $x1}] [expr {$diode_y + $y1}] [expr {$vcas_x + $x2}] [expr {$diode_y + $y2}]
 }
-set half [expr {$diode_side / 2}]
-lappend diffs [list [expr {$vcas_x - $half}] [expr {$diode_y - $half}] [expr {$vcas_x + $half}] [expr {$diode_y + $half}]]
+
+# Well tie up to the vdd line
+set tie_x [expr {$vcas_x + $outer + 0.4}]
+rect metal1 [expr {$vcas_x + $inner}] [expr {$diode_y - 0.3}] [expr {$tie_x + 0.3}] [expr {$diode_y + 0.3}]
+rect via1 [expr {$tie_x - 0.1}] [expr {$diode_y - 0.1}] [expr {$tie_x + 0.1}] [expr {$diode_y + 0.1}]
+riser $tie_x [expr {$diode_y - 0.3}] vdd
 
 # ------------------------------------------------------------------------------
 # Tank bank

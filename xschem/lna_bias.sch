@@ -36,3 +36,8 @@ C {sg13g2_pr/cap_cmim.sym} 500 100 0 0 {name=C2 model=cap_cmim w=36.51e-6 l=36.5
 C {devices/lab_pin.sym} 500 70 0 0 {name=l13 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 500 130 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {2 pF: with the 6 pF in lna_core, 11 MHz against the 1.8 kohm divider} 540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/dpantenna.sym} 700 100 0 0 {name=D1 model=dpantenna l=0.78u w=0.78u spiceprefix=X}
+C {devices/lab_pin.sym} 700 70 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 130 0 0 {name=l16 sig_type=std_logic lab=vcas}
+T {antenna diode for M2's gates, drawn beside M2: the vcas plates
+reach 262 times their area, and a dpantenna keeps the transient fast} 740 50 0 0 0.2 0.2 {}

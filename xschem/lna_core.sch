@@ -29,7 +29,7 @@ T {Cex 85 fF, with the drawn core's 10 fF of gate-source wiring 95 fF in all,
 sets the reactance that Lg tunes out. Re Zin at the pad
 stays at 30 to 33 ohm for Cex of 0 to 200 fF, while Im Zin moves
 by 15 ohm from 0 to 95 fF. Without Cex the worst in-band S11
-of the extracted core rises to about -7 dB at every corner.} -10 150 0 0 0.2 0.2 {}
+of the extracted core rises to -8.4 dB at tt, above the -9 dB limit.} -10 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M1 l=0.13u w=185u ng=74 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 170 170 2 0 {name=l9 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 130 200 0 0 {name=l10 sig_type=std_logic lab=g}
@@ -47,10 +47,6 @@ C {sg13g2_pr/cap_cmim.sym} -200 -250 0 0 {name=C4 model=cap_cmim w=63.25e-6 l=63
 C {devices/lab_pin.sym} -200 -280 0 0 {name=l19 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} -200 -220 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {6 pF: M2 gate at 7 ohm to vss at 3.55 GHz} -160 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/dantenna.sym} -350 -250 0 0 {name=D1 model=dantenna l=0.78u w=0.78u spiceprefix=X}
-C {devices/lab_pin.sym} -350 -280 0 0 {name=l27 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} -350 -220 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {antenna diode: the vcas plates reach 262 times M2's gate area} -520 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 -200 0 0 {name=C3 model=cap_cmim w=14.28e-6 l=14.28e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 -230 0 0 {name=l21 sig_type=std_logic lab=drain}
 C {devices/lab_pin.sym} 450 -170 0 0 {name=l22 sig_type=std_logic lab=rfout}

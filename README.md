@@ -148,9 +148,9 @@ The sources are laid out as follows.
 | `rtl/` | search logic and its d_cosim wrapper |
 | `flow/` | the script and settings that take the logic through the stock OpenROAD flow |
 | `benches/` | ngspice testbenches and their post-processing |
-| `python/crux_measure/` | measurement code (S-parameters, noise figure, mu, IIP3, supply rejection, calibration figures, flow reports, Touchstone) |
+| `python/crux_measure/` | measurement code (S-parameters, noise figure, mu, IIP3, supply rejection, calibration figures, flow reports, Touchstone) and the signoff sim step of the make targets |
 | `python/crux_model/` | the model of gain, noise and calibration error, and the search as the logic runs it |
-| `layout/` | Magic Tcl script of rf_core, the EXTBlock step and the finger merge of its extraction |
+| `layout/` | Magic Tcl script of rf_core (with its current-density table and fill exclusion), the EXTBlock step and the finger merge of its extraction |
 | `tests/` | unit tests, the logic testbenches in `tests/logic/`, inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of crux_tune and of the drawn rf_core, the locked limits and the open items |
 | `crossings/` | corners at the crossings of the ranges, run outside CI, and the writer of their table |
