@@ -112,7 +112,7 @@ extracted core at the same corner.
 .. include:: characteristics.rst
 
 The curves below come from the rf bench at tt on the extracted core
-(``signoff sim signoff/crux_tune.toml rf --corner tt`` on commit b19471b,
+(``signoff sim signoff/crux_tune.toml rf --corner tt`` on commit dc8f8d0,
 drawn by ``make datasheet``). The bold curve is the AC best code.
 
 .. image:: figures/sparameters_tt.png
@@ -158,8 +158,8 @@ The search takes 134 cycles plus 9 for each code that is stored, counted
 from the first rising edge after rst_n is released, and at most 206 cycles
 (2.06 us at 100 MHz) when every code wins. At tt the whole circuit raised
 done 1.805 us after the start of the supply ramp (``signoff sim
-signoff/crux_tune.toml calibration --corner tt`` on commit 207c657, extracted
-core), with rst_n released at
+signoff/crux_tune.toml calibration --corner tt`` on commits 207c657 and
+dc8f8d0, extracted core), with rst_n released at
 102 ns and four codes stored. Once done is high the detector and comparator
 are off and the clock can be stopped.
 
@@ -194,7 +194,8 @@ Every seed ended on the AC best code, so no seed lost any
 S21. The record comes from the model, not from the transistors.
 
 The calibration transient at tt is shown below (``signoff sim
-signoff/crux_tune.toml calibration --corner tt``). The spikes on the hold
+signoff/crux_tune.toml calibration --corner tt`` on commit dc8f8d0, drawn by
+``make datasheet``). The spikes on the hold
 capacitors are the detector's reset pulses, which they track while their
 switches are closed.
 
@@ -250,14 +251,15 @@ Space beside wide Metal5               0.24 um     1.000 um   0.760 um
 =====================================  ==========  =========  ========
 
 The layout has no wide TopMetal2 line. The figures were printed by ``make
-layout`` on commit COMMIT_CODE. Summed from the extracted coupling
+layout`` on commit dc8f8d0. Summed from the extracted coupling
 capacitors, the drawn wiring carries 38.1 fF on M1's gate (10.2 fF of it to
 src, which Cex absorbs) and 43.6 fF on the drain, against the 20 and 40 fF
 that the plan budgeted.
 
 Beyond the kit's DRC and LVS, the drawn core meets two rules that signoff
 does not check, as rows of ``signoff/rf_core.toml``. The kit's antenna deck
-reports no violation, with a kit antenna diode on vcas. Every DC path
+reports no violation, with a kit antenna diode (dpantenna, its N-well on
+vdd) on vcas. Every DC path
 carries its current within the kit's limits at 105 C, and the largest ratio
 of current to limit is 0.833, on the Metal3 straps of M1's and M2's drains,
 at 7.0 mA in M1.

@@ -740,11 +740,19 @@ signoff/rf_core.toml drawn --corner ff_hot``).
 The kit's antenna deck (``run_drc.py --antenna_only``) failed Ant.b on all
 64 gates of M2, from the TopMetal1 and TopMetal2 plates of the vcas filter
 capacitors (ratio about 262 against 200). A kit dantenna of 0.78 by 0.78 um
-now joins vcas on Metal2 just above M2's ring, with a 0.05 um Metal1 frame
-and a Via1 drawn by the script, since the generator leaves out the Via1 at
-that size. The diode is in lna_core's schematic, so LVS sees it. The deck
-now reports no violation. The fault no_vcas_diode removes the diode and
-brings back the 128 Ant.b violations.
+on vcas cleared the deck, but its model's transit time of 0.7 us slowed the
+whole-circuit transient more than fourfold. The first 150 ns of the tt
+transient took 126 s without the diode, had not finished after 39 minutes
+with it, nor after 600 s with its area part alone, and took 147 s with that
+part's transit time set to zero, and ``make datasheet`` met the calibration bench's 40 minute
+time-out at tt. vcas is now protected by a dpantenna of the same
+size (P+ in an N-well, whose transit time is 1 ps), its N-well tied to vdd,
+which keeps vcas 0.07 V inside the well. The diode joins the vcas riser on
+Metal2 just above M2's ring, with a 0.05 um Metal1 frame and a Via1 drawn by
+the script, since the generator leaves out the Via1 at that size, and its
+well tie rises on Metal2 to the vdd line. It is in lna_bias's schematic, so
+LVS sees it. The deck now reports no violation, and the fault
+no_vcas_diode removes the diode and brings back the 128 Ant.b violations.
 
 1.54 Gate node and gate resistance
 ----------------------------------
@@ -821,6 +829,25 @@ row, still fails the target. ``make calibrate`` ran the typical corner and
 its five mismatch samples, 121 CPU minutes where one calibration was asked
 for. It now runs tt alone on one core, which took 27.5 minutes of wall time
 and 1620 s of CPU time on commit d11c6da on a machine shared with other runs.
+
+1.57 Deciding difference on the full-capacitance core
+-----------------------------------------------------
+
+The deciding difference, the level step between the codes 0.5 and 1.5 LSB
+from the tank's peak, was 9.68 mV at tt and 9.01 mV at ss_hot on the
+extracted core with pre_layout=0. With the full device capacitance and the
+retuned tank, the drain amplitude at the -30 dBm tone and the tank's
+curvature over the codes are lower, and ``signoff sim
+signoff/crux_tune.toml calibration`` on commit dc8f8d0 gave 6.60 mV at tt,
+6.29 mV at ss_hot and 9.30 mV at ff_hot, against the 6.5 mV of row
+c5_deciding_margin. The search still ended on the AC best code at all
+three corners, and row r2_deciding_difference (5 mV) holds. Two
+alternatives were run at ss_hot on copies: Ld at 2.95 nH gave 7.07 mV, with
+the search one code below the AC best code, and Lg 3.95 nH with Ls 1.05 nH
+gave 6.57 mV. Neither was run at the other corners or in the mismatch
+samples, so the sizes stay as section 1.51 chose them, and the row is
+listed as an open item until the calibration range is reworked (comparator
+offset storage and the LSB).
 
 2 Simulation cost
 =================

@@ -293,8 +293,9 @@ named in the last column are in ``signoff/crux_tune.toml`` or
      - vcas failed the antenna rule Ant.b on all 64 M2 fingers (ratio about
        262 against 200).
      - serious
-     - A kit antenna diode on vcas, and the kit's antenna deck run on the
-       drawn core.
+     - A kit antenna diode on vcas (a dpantenna, since the dantenna's model
+       slowed the whole-circuit transient past its time-out), and the kit's
+       antenna deck run on the drawn core.
      - row ``e3_antenna`` (drawn.antenna_violations, 0); fault
        ``no_vcas_diode`` (spec:e3_antenna)
    * - E4

@@ -132,7 +132,7 @@ notes. Other targets outside CI are listed in the following table.
 `make touchstone` and `make datasheet` write their files even when a row
 misses, and then list the rows that missed. They fail when signoff cannot run
 or a row gets no value. `make datasheet` runs the calibration as well, and
-on commit d11c6da it took 28 minutes on one core.
+on commit dc8f8d0 it took 27 minutes on one core.
 
 OpenROAD, Yosys and the flow scripts under `$FLOW_HOME` are needed for the
 flow bench.
