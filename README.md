@@ -32,7 +32,12 @@ Icarus or flow. Each was made by `signoff run signoff/crux_tune.toml
 --release` on commit d988367. The worst corner is the worst of tt, ss_hot,
 ss_cold, ff_hot and ff_cold. The stretch targets are printed by `signoff run`
 as stretch rows and gate nothing. The datasheet, `doc/datasheet.rst`, gives
-every row at every corner.
+every row at every corner. That run simulated the extracted MOS with pre_layout=0,
+which left out part of their capacitance, so its RF figures are optimistic.
+The figures of the present core, with the full device capacitance, are in
+the design notes, sections 1.50 to 1.57 (worst S21 at 3.55 GHz 13.59 dB,
+worst S11 -10.50 dB, noise figure 1.50 dB, from `signoff sim
+signoff/crux_tune.toml rf` on the extracted core).
 
 | Row | Limit (target) | tt | Worst corner | Bench |
 |---|---|---|---|---|
