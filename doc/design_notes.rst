@@ -948,6 +948,13 @@ configuration of the drawn core took about 20 s. The same check on commit
 af87b24 took 3456 s (57.6 minutes): spec 2148 s and faults 1285 s, with the
 machine otherwise idle.
 
+With every merged MOS simulated with its full capacitance (pre_layout=1,
+section 1.50), the whole-circuit transient takes 1797 to 1920 CPU seconds
+(row c6_transient_cpu in the CI run of 8ebc804, where spec took 3589 s). The
+CI run of the landing of commit cb922a1 (the circuit of 8ebc804 with a README
+change) passed in 5417 s (90.3 minutes) of wall time on 8 cores, three times
+the 30 minutes aimed at. That run's per-bench CPU times were not kept.
+
 3 What sets the input resistance
 ================================
 

@@ -25,35 +25,31 @@ pick the code that gives the most gain for a -30 dBm tone at 3.55 GHz.
 ## 2 Results
 
 The figures below come from ngspice runs of the whole analog top with the
-drawn core extracted (rf_core from its layout, with the MOS fingers merged as
-the schematic's ng does) and the detector, hold pair and comparator as
-schematics with estimated wire loads, unless the bench column says model,
-Icarus or flow. Each was made by `signoff run signoff/crux_tune.toml
---release` on commit d988367. The worst corner is the worst of tt, ss_hot,
-ss_cold, ff_hot and ff_cold. The stretch targets are printed by `signoff run`
-as stretch rows and gate nothing. The datasheet, `doc/datasheet.rst`, gives
-every row at every corner. That run simulated the extracted MOS with pre_layout=0,
-which left out part of their capacitance, so its RF figures are optimistic.
-The figures of the present core, with the full device capacitance, are in
-the design notes, sections 1.50 to 1.57 (worst S21 at 3.55 GHz 13.59 dB,
-worst S11 -10.50 dB, noise figure 1.50 dB, from `signoff sim
-signoff/crux_tune.toml rf` on the extracted core).
+drawn core extracted (rf_core from its layout, each merged MOS simulated
+with its full capacitance, pre_layout=1) and the detector, hold pair and
+comparator as schematics with estimated wire loads, unless the bench column
+says model, Icarus or flow. Each was made by `signoff run
+signoff/crux_tune.toml` in a CI run on a fresh clone of commit 8ebc804. The
+worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold. The
+stretch targets are printed by `signoff run` as stretch rows and gate
+nothing. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
+That run met every locked row; the two own rows of `signoff/pending`
+(c1_s11_gate30 and c5_deciding_margin) are missed and listed there.
 
 | Row | Limit (target) | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| S21 at 3.55 GHz | at least 12 dB (13.5) | 15.93 dB | 15.11 dB (ss_hot) | rf |
-| S21 at 3.3 GHz | at least 9 dB (9.9) | 14.35 dB | 13.85 dB (ff_hot) | rf |
-| S21 at 3.8 GHz | at least 9 dB (9.9) | 14.05 dB | 13.28 dB (ss_hot) | rf |
-| Noise figure at 3.55 GHz | at most 4.0 dB (3.6, stretch 3.0 at tt) | 1.08 dB | 1.38 dB (ss_hot) | rf |
-| Worst S11, 3.3 to 3.8 GHz | at most -9 dB (-10, stretch -12 at tt) | -10.98 dB | -10.26 dB (ss_hot) | rf |
-| Least mu, 0.1 to 20 GHz, all codes | at least 1 | 1.0112 | 1.0086 (ss_cold) | rf |
-| Two-tone IIP3 | at least -12 dBm (tt) | -2.80 dBm | | iip3 |
-| Supply rejection at 100 MHz | at least 20 dB (24) | 56.46 dB | 54.85 dB (ss_hot) | ripple |
-| Supply rejection at 1 GHz | at least 20 dB (24) | 35.62 dB | 34.03 dB (ss_hot) | ripple |
+| S21 at 3.55 GHz | at least 12 dB (13.5) | 14.29 dB | 13.59 dB (ss_hot) | rf |
+| S21 at 3.3 GHz | at least 9 dB (9.9) | 12.58 dB | 12.02 dB (ff_hot) | rf |
+| S21 at 3.8 GHz | at least 9 dB (9.9) | 12.52 dB | 11.87 dB (ss_hot) | rf |
+| Noise figure at 3.55 GHz | at most 4.0 dB (3.6, stretch 3.0 at tt) | 1.17 dB | 1.50 dB (ss_hot) | rf |
+| Worst S11, 3.3 to 3.8 GHz | at most -9 dB (-10, stretch -12 at tt) | -11.04 dB | -10.50 dB (ff_hot) | rf |
+| Least mu, 0.1 to 20 GHz, all codes | at least 1 | 1.012 | 1.010 (ss_cold) | rf |
+| Two-tone IIP3 | at least -12 dBm (tt) | -0.96 dBm | | iip3 |
+| Supply rejection at 100 MHz | at least 20 dB (24) | 54.77 dB | 53.28 dB (ss_hot) | ripple |
+| Supply rejection at 1 GHz | at least 20 dB (24) | 33.97 dB | 32.49 dB (ss_hot) | ripple |
 | Calibrated code against AC best code | at most 1 LSB | 0 (code 3) | 0 at every corner | calibration |
 | Calibrated code with mismatch, 5 samples at tt | at most 1 LSB | 0 in every sample | | calibration |
-| Power after calibration | at most 10.5 mW (tt) | 7.55 mW | 8.51 mW (ff_hot) | calibration |
-| S21 of the core alone at 3.55 GHz | at least 12 dB | 15.93 dB | 15.11 dB (ss_hot) | core (rf_core.toml) |
+| Power after calibration | at most 10.5 mW (tt) | 7.46 mW | | calibration |
 | Model against transistors, S21 at 3.55 GHz | at most 1 dB | 0.0001 dB | 0.0001 dB | model |
 | Model search with the sample's offsets, 20 samples | at most 1 LSB | 0 in every sample | | model |
 | Self-checking logic bench failures | 0 | 0 | | logic (Icarus) |
@@ -67,16 +63,15 @@ same run behind them.
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| S11 with 30 fF more on M1's gate | at most -10 dB | -9.94 dB | -8.29 dB (ss_hot), open item | rf |
-| S21 lost to the disabled detector | at most 0.2 dB | 0.011 dB | 0.027 dB (ss_hot) | detector_off |
-| Tank shift when the detector turns off | at most 0.2 LSB | 0.042 LSB | 0.052 LSB (ff_cold) | detector_off |
+| S11 with 30 fF more on M1's gate | at most -10 dB | -10.41 dB | -9.48 dB (ss_hot), open item | rf |
+| S21 lost to the disabled detector | at most 0.2 dB | 0.010 dB | 0.026 dB (ss_hot) | detector_off |
+| Tank shift when the detector turns off | at most 0.2 LSB | 0.043 LSB | 0.054 LSB (ff_cold) | detector_off |
 | Clamp loop phase margin | at least 45 degrees | 68.6 | 66.5 (ff_hot) | detector_loop |
 | Clamp loop gain margin | at least 10 dB | 16.3 dB | 15.8 dB (ff_hot) | detector_loop |
 | Detector bias settled after det_en | at most 320 ns | 66 ns | 79 ns (ss_cold) | detector_start |
 | Comparator offset, 3 sigma over 30 samples at tt | at most 3 mV | 2.49 mV | | comparator_offset |
-| Deciding difference | at least 6.5 mV | 9.68 mV | 9.01 mV (ss_hot) | calibration |
-| Hand-over shift of the tank | | 0.033 LSB | 0.047 LSB (ff_cold) | calibration |
-| Whole-circuit transient CPU time | target 720 s | 1058 s | 1157 s (ff_cold) | calibration |
+| Deciding difference | at least 6.5 mV | 6.60 mV | 6.29 mV (ss_hot), open item | calibration |
+| Whole-circuit transient CPU time | target 720 s | 1889 s | 1920 s (ff_cold) | calibration |
 | Model against transistors, noise figure and worst S11 | at most 0.5 and 2 dB | 0.00002 and 0.0004 dB | | model |
 
 RF figures after calibration are the worst over the code that maximises S21
@@ -84,9 +79,11 @@ at 3.55 GHz and its two neighbours, and mu is the least over all eight codes.
 The drawn core measures 241.6 by 154.5 um, and its layout script prints the
 kit-rule margins (largest distance from N+ to a substrate tie 2.28 um against
 20 um). The model's search over 1000 seeds at each corner (`make
-model-seeds`) ended on the AC best code in every seed. The release run ended
-SIGNOFF FAIL on the one open own row, c1_s11_gate30, and the items still open
-are in `signoff/pending`.
+model-seeds`, run once on commit c294ede with the detector table of that
+commit) ended on the AC best code in every seed; it has not been run again
+with the present table. The CI run of commit 8ebc804
+ended SIGNOFF OPEN on the two open own rows, c1_s11_gate30 and
+c5_deciding_margin, and the items still open are in `signoff/pending`.
 
 ## 3 Use
 
@@ -113,9 +110,10 @@ build from source, unit tests and `signoff run` on every configuration in
 bash .ci/run
 ```
 
-On 8 cores the whole check took 65.5 minutes on commit ee215eb and 57.6
-minutes on commit af87b24, against the 30 minutes aimed at (design notes,
-section 2.3). Both commands install what they need (the Python packages
+On 8 cores the whole check took 65.5 minutes on commit ee215eb, 57.6
+minutes on commit af87b24 and, with the full device capacitance of the
+extracted core, 90.3 minutes on commit cb922a1, against the 30 minutes aimed
+at (design notes, section 2.3). Both commands install what they need (the Python packages
 pinned in `requirements.txt`). ngspice, xschem, Icarus Verilog, Magic,
 Netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT` come with the
 machine.
