@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS    := lna_core lna_bias tank_bank rf_core peak_detector hold_pair strongarm
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic level-tables layout extract setup calibrate test signoff crossings flow model-seeds touchstone datasheet clean
+.PHONY: all netlists logic level-tables layout extract setup calibrate test signoff crossings flow model-seeds tone-range touchstone datasheet clean
 
 all: netlists logic layout extract
 
@@ -125,6 +125,18 @@ datasheet: all setup
 	$(PYTHON) doc/curves.py
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/rf_core.gds doc/figures/layout.png
 	@$(ROWS_MISSED) build/datasheet/rf.log build/datasheet/calibration.log
+
+# Both ends of the tone's range at every corner, outside CI
+# CI runs the weak end at ss_hot and the strong end at ss_cold. The log of
+# each end is kept whatever its rows say, and the missed rows are listed.
+TONE_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
+
+tone-range: all setup
+	$(SIM_KEPT) build/tone_range/weak.log signoff/crux_tune.toml calibration_weak \
+	  --corner $(TONE_CORNERS) --samples 0 -j 5 --out build/tone_range/weak
+	$(SIM_KEPT) build/tone_range/strong.log signoff/crux_tune.toml calibration_strong \
+	  --corner $(TONE_CORNERS) --samples 0 -j 5 --out build/tone_range/strong
+	@$(ROWS_MISSED) build/tone_range/weak.log build/tone_range/strong.log
 
 # Model search over mismatch seeds, outside CI
 # Thirty mismatch samples of the model bench at each corner give the spread

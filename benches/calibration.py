@@ -3,6 +3,8 @@
 # calibration.py - whole-circuit calibration and its AC check
 # ------------------------------------------------------------------------------
 
+import argparse
+import math
 import os
 import pathlib
 import re
@@ -77,13 +79,25 @@ def body(name):
     return "\n".join(line for line in text.split("\n")[1:])
 
 
+def tone(text, dbm):
+    """The transient with the tone's available power set, as the peak voltage of its 50 ohm source."""
+    volts = math.sqrt(8 * 50 * 10 ** (dbm / 10) / 1e3)
+    line = re.compile(r"(?m)^\.param tone_volts = \S+$")
+    if not line.search(text):
+        fail("the transient deck has no line .param tone_volts")
+    return line.sub(f".param tone_volts = {volts:.6g}", text)
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--tone-dbm", type=float, default=-30.0)
+    options = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     local_netlists(folder)
 
     # Transient from power-up
-    _, seconds = simulate(folder, "transient", gate_probe(body("calibration_transient.sp")),
+    _, seconds = simulate(folder, "transient", gate_probe(tone(body("calibration_transient.sp"), options.tone_dbm)),
                           [folder / "crux_tune.spice", folder / "crux_tune_top.spice"])
     wave = ngspice_data.read_columns(folder / "calibration_transient.txt", required=calibration.TRANSIENT_NAMES)
     wave = calibration.uniform(wave)

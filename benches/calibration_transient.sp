@@ -18,6 +18,7 @@ rsupply    supply_step_node vdd_pin 0.1
 iref       vdd_pin iref       pwl(0 0 50n 100u)
 
 * RF tone, -30 dBm available
+* The runner rewrites tone_volts for another power.
 vtone      tone 0             sin(0 {tone_volts} 3.55e9 0)
 rtone      tone rf_feed       50
 xlg        rf_feed rfin       input_coil
@@ -42,7 +43,7 @@ cdone      done_late 0            1p
 + v(xtop.xcore.sample_present) v(xtop.xcore.sample_best)
 + v(xtop.xcore.compare_clock) v(xtop.xcore.detector_reset)
 + v(xtop.xcore.level) v(xtop.xcore.present) v(xtop.xcore.best)
-+ v(xtop.xcore.xrf.x1.g)
++ v(xtop.xcore.xrf.x1.g) v(rst_n)
 
 .control
 set wr_singlescale
@@ -69,7 +70,8 @@ let level = v(xtop.xcore.level)
 let present = v(xtop.xcore.present)
 let best = v(xtop.xcore.best)
 let gate = v(xtop.xcore.xrf.x1.g)
+let reset = v(rst_n)
 wrdata calibration_transient.txt power done_out code_bit0 code_bit1 code_bit2
 + bank0 bank1 bank2 sample_present sample_best compare_clock detector_reset
-+ level present best gate
++ level present best gate reset
 .endc
