@@ -20,40 +20,50 @@ module cal_search (
     typedef enum logic [2:0] {
         IDLE,
         SETTLE,
-        PRESENT,
-        BEST,
+        MEASURE,
         APPLY,
         FINISHED
     } state_t;
 
+    // Sequence timing in cycles
+    localparam int WAIT_CYCLES  = 26;
+    localparam int HOLD_EDGE    = 5;
+    localparam int CODE_CYCLES  = HOLD_EDGE + 2;
+    localparam int APPLY_CYCLES = 4;
+    localparam int COUNT_BITS   = $clog2(WAIT_CYCLES > CODE_CYCLES ? WAIT_CYCLES : CODE_CYCLES);
+
     // Count at each step. A rising-edge step reads the count before its edge,
     // a falling-edge step the count of its cycle.
-    localparam logic [4:0] SETTLE_LAST  = 5'd31;
-    localparam logic [4:0] RESET_LAST   = 5'd0;
-    localparam logic [4:0] HOLD_EDGE    = 5'd9;
-    localparam logic [4:0] STROBE_EDGE  = 5'd9;
-    localparam logic [4:0] DECIDE_EDGE  = 5'd10;
-    localparam logic [4:0] PRESENT_LAST = 5'd11;
-    localparam logic [4:0] BEST_LAST    = 5'd9;
-    localparam logic [4:0] APPLY_LAST   = 5'd3;
-    localparam logic [2:0] CODE_LAST    = 3'd7;
+    localparam logic [COUNT_BITS-1:0] WAIT_LAST   = COUNT_BITS'(WAIT_CYCLES - 1);
+    localparam logic [COUNT_BITS-1:0] RESET_LAST  = '0;
+    localparam logic [COUNT_BITS-1:0] HOLD_COUNT  = COUNT_BITS'(HOLD_EDGE);
+    localparam logic [COUNT_BITS-1:0] DECIDE_LAST = COUNT_BITS'(CODE_CYCLES - 1);
+    localparam logic [COUNT_BITS-1:0] APPLY_LAST  = COUNT_BITS'(APPLY_CYCLES - 1);
+    localparam logic [2:0]            CODE_LAST   = 3'd7;
 
-    state_t     state;
-    logic [1:0] reset_sync;
-    logic       search_rst_n;
-    logic [4:0] count;
-    logic [2:0] best;
-    logic       present_on, present_keep;
-    logic       best_on, best_keep;
-    logic       strobe_on, strobe_keep;
+    state_t                state;
+    logic [1:0]            reset_sync;
+    logic                  search_rst_n;
+    logic [COUNT_BITS-1:0] count;
+    logic [2:0]            best;
+    logic                  role, win, next_role;
+    logic                  present_on, best_on, hold_keep;
+    logic                  strobe_on, strobe_keep;
 
     // A switch or strobe that rises on a rising edge and falls on the
     // following falling edge is the AND of a rising-edge flop and a
     // falling-edge flop. Only one of the pair moves on any clock edge, so
-    // the output cannot glitch.
-    assign samp_present = present_on & present_keep;
-    assign samp_best    = best_on & best_keep;
+    // the output cannot glitch. The two hold switches share the falling-edge
+    // flop, and only the one whose rising-edge flop is set moves.
+    assign samp_present = present_on & hold_keep;
+    assign samp_best    = best_on & hold_keep;
     assign cmp_clk      = strobe_on & strobe_keep;
+
+    // role 0 keeps the best level on the capacitor named best and samples
+    // each code on present, role 1 the other way round. cmp is high when
+    // present exceeds best, so it means a win only while role is 0.
+    assign win       = (code == 3'd0) || (cmp ^ role);
+    assign next_role = role ^ win;
 
     // -------------------------------------------------------------------------
     // Reset synchroniser
@@ -84,6 +94,7 @@ module cal_search (
             count      <= '0;
             code       <= '0;
             best       <= '0;
+            role       <= 1'b0;
             det_en     <= 1'b0;
             det_rst    <= 1'b0;
             done       <= 1'b0;
@@ -91,7 +102,7 @@ module cal_search (
             best_on    <= 1'b0;
             strobe_on  <= 1'b0;
         end else begin
-            count <= count + 5'd1;
+            count <= count + 1'b1;
 
             case (state)
                 IDLE: begin
@@ -102,44 +113,45 @@ module cal_search (
 
                 SETTLE: begin
                     det_en <= 1'b1;
-                    if (count == SETTLE_LAST) begin
+                    if (count == WAIT_LAST) begin
                         code       <= '0;
                         det_rst    <= 1'b1;
                         present_on <= 1'b1;
                         count      <= '0;
-                        state      <= PRESENT;
+                        state      <= MEASURE;
                     end
                 end
 
-                PRESENT: begin
+                MEASURE: begin
                     det_en <= 1'b1;
                     if (count == RESET_LAST)
                         det_rst <= 1'b0;
 
-                    if (count == STROBE_EDGE) begin
+                    if (count == HOLD_COUNT) begin
                         present_on <= 1'b0;
+                        best_on    <= 1'b0;
                         strobe_on  <= 1'b1;
                     end
 
-                    if (count == DECIDE_EDGE) begin
+                    // Decide, then the next code or the best one after the last
+                    if (count == DECIDE_LAST) begin
                         strobe_on <= 1'b0;
-                        if (cmp || code == '0) begin
-                            best    <= code;
-                            det_rst <= 1'b1;
-                            best_on <= 1'b1;
-                            count   <= '0;
-                            state   <= BEST;
+                        role      <= next_role;
+                        count     <= '0;
+                        if (win)
+                            best <= code;
+
+                        if (code == CODE_LAST) begin
+                            code   <= win ? code : best;
+                            det_en <= 1'b0;
+                            state  <= APPLY;
+                        end else begin
+                            code       <= code + 3'd1;
+                            det_rst    <= 1'b1;
+                            present_on <= !next_role;
+                            best_on    <= next_role;
                         end
                     end
-                end
-
-                BEST: begin
-                    det_en <= 1'b1;
-                    if (count == RESET_LAST)
-                        det_rst <= 1'b0;
-
-                    if (count == BEST_LAST)
-                        best_on <= 1'b0;
                 end
 
                 APPLY: begin
@@ -155,22 +167,6 @@ module cal_search (
                     count  <= count;
                 end
             endcase
-
-            // Next code, or the best one after the last
-            if ((state == PRESENT && count == PRESENT_LAST) ||
-                (state == BEST && count == BEST_LAST)) begin
-                count <= '0;
-                if (code == CODE_LAST) begin
-                    code   <= best;
-                    det_en <= 1'b0;
-                    state  <= APPLY;
-                end else begin
-                    code       <= code + 3'd1;
-                    det_rst    <= 1'b1;
-                    present_on <= 1'b1;
-                    state      <= PRESENT;
-                end
-            end
         end
     end
 
@@ -180,13 +176,11 @@ module cal_search (
 
     always_ff @(negedge clk or negedge search_rst_n) begin
         if (!search_rst_n) begin
-            present_keep <= 1'b1;
-            best_keep    <= 1'b1;
-            strobe_keep  <= 1'b1;
+            hold_keep   <= 1'b1;
+            strobe_keep <= 1'b1;
         end else begin
-            present_keep <= !(state == PRESENT && count == HOLD_EDGE);
-            best_keep    <= !(state == BEST && count == BEST_LAST);
-            strobe_keep  <= !(state == PRESENT && count == DECIDE_EDGE);
+            hold_keep   <= !(state == MEASURE && count == HOLD_COUNT);
+            strobe_keep <= !(state == MEASURE && count == DECIDE_LAST);
         end
     end
 
