@@ -2,47 +2,26 @@
 # test_calibration.py - figures of the whole-circuit calibration run
 # ------------------------------------------------------------------------------
 
+import importlib.util
+import pathlib
+
 import numpy as np
 import pytest
 
-from crux_measure import MeasurementError
-from crux_measure.calibration import ac_figures, ac_rows, edges, transient_figures, uniform
+from crux_measure import MeasurementError, ngspice_data
+from crux_measure.calibration import (TRANSIENT_NAMES, ac_figures, ac_rows, edges, held_levels, transient_figures,
+                                      uniform)
 
-VDD = 1.2
+CASES = pathlib.Path(__file__).parent / "cases"
+SPEC = importlib.util.spec_from_file_location("calibration_wave", CASES / "calibration_wave.py")
+calibration_wave = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(calibration_wave)
 
-
-def square(time, rises, falls):
-    """A control of 50 ps edges, high from each rise to the next fall."""
-    signal = np.zeros_like(time)
-    for start, stop in zip(rises, falls):
-        signal += np.clip((time - start) / 50e-12, 0, 1) - np.clip((time - stop) / 50e-12, 0, 1)
-    return VDD * signal
+VDD = calibration_wave.VDD
 
 
-def record(code=5, done_at=1.0e-6, stop=1.2e-6, opening=9.5e-9, strobed=range(8)):
-    """A search of eight codes, 12 cycles each, after which code 'code' is applied.
-
-    Code k is applied at 50 + 120 k ns with its reset, its present level
-    (300 + 10 k mV) is held at 'opening' and strobed at 10 ns. Code 0 wins
-    and its best level is held at 20.5 ns.
-    """
-    time = np.arange(0, stop, 25e-12)
-    wave = {"time": time, "power": np.full_like(time, 7.5e-3), "done_out": square(time, [done_at], [2 * stop])}
-    starts = [50e-9 + 120e-9 * step for step in range(8)]
-    for bit in range(3):
-        wave[f"code_bit{bit}"] = np.full_like(time, VDD * (code >> bit & 1))
-        high = [(start, start + 120e-9) for step, start in enumerate(starts) if step >> bit & 1]
-        wave[f"bank{bit}"] = square(time, [rise for rise, _ in high], [fall for _, fall in high])
-    wave["sample_present"] = square(time, starts, [start + opening for start in starts])
-    strobes = [starts[step] + 10e-9 for step in strobed]
-    wave["compare_clock"] = square(time, strobes, [strobe + 0.5e-9 for strobe in strobes])
-    wave["sample_best"] = square(time, [61e-9], [70.5e-9])
-    wave["detector_reset"] = square(time, starts + [61e-9], [start + 1e-9 for start in starts] + [62e-9])
-    wave["level"] = np.full_like(time, 0.30)
-    wave["present"] = 0.30 + 0.01 * np.clip(np.floor((time - 50e-9) / 120e-9), 0, 7)
-    wave["best"] = np.full_like(time, 0.38)
-    wave["gate"] = 0.55 * (1 - np.exp(-time / 20e-9)) + 0.05 * np.sin(2 * np.pi * 3.55e9 * time)
-    return wave
+def figures(**change):
+    return transient_figures(uniform(calibration_wave.wave(**change)), VDD)
 
 
 def test_edges_are_interpolated_with_their_sense():
@@ -63,36 +42,87 @@ def test_time_that_does_not_rise_fails():
         uniform({"time": np.array([0.0, 1e-9, 1e-9]), "power": np.zeros(3)})
 
 
-def test_transient_figures():
-    figures = transient_figures(record(), VDD)
-    assert figures["cal_code"] == 5
-    assert figures["power_mw"] == pytest.approx(7.5)
-    assert figures["level_mv"] == pytest.approx(80.0)
-    span = 20 / 3.55e9
-    settled = 1 - 20e-9 / span * (np.exp(-(50e-9 - span) / 20e-9) - np.exp(-2.5))
-    assert figures["gate_settled_pct"] == pytest.approx(100 * settled, rel=2e-3)
-    assert figures["least_switch_gap_ns"] == pytest.approx(0.5, abs=0.03)
+def test_committed_wave_is_the_generated_one():
+    assert (CASES / "calibration_wave.txt").read_text() == calibration_wave.text(calibration_wave.wave())
+
+
+def test_transient_figures_of_the_committed_wave():
+    wave = ngspice_data.read_columns(CASES / "calibration_wave.txt", required=TRANSIENT_NAMES)
+    found = transient_figures(uniform(wave), VDD)
+
+    # Codes 0 to 2 win in turn on present, best and present, so code 2 is kept on present
+    assert found["cal_code"] == 2
+    assert found["held_mv"] == pytest.approx(calibration_wave.LEVELS_MV)
+    assert found["level_mv"] == pytest.approx(342.0 - 100.0)
+    assert found["power_mw"] == pytest.approx(7.5, abs=1e-3)
+
+    # done at the 89th rising edge after the release, 985 ns, both read at mid-edge
+    assert found["done_ns"] == pytest.approx(985.025)
+    assert found["done_after_reset_ns"] == pytest.approx(883.0)
+    assert found["least_switch_gap_ns"] == pytest.approx(5.0, abs=1e-6)
+
+    # gate at the start of the search (385 ns), averaged over 20 periods of the tone
+    span, start, tau = 20 / 3.55e9, 385e-9, 60e-9
+    settled = 1 - tau / span * (np.exp(-(start - span) / tau) - np.exp(-start / tau))
+    assert found["gate_settled_pct"] == pytest.approx(100 * settled, rel=1e-5)
+
+
+def test_each_level_is_read_from_the_capacitor_that_held_it():
+    wave = uniform(calibration_wave.wave())
+    held, capacitors = held_levels(wave, VDD / 2)
+    assert capacitors == ["present", "best", "present"] + ["best"] * 5
+    assert held == pytest.approx(calibration_wave.LEVELS_MV)
+    # the present node alone still shows code 2 when codes 3 to 7 are strobed
+    strobes = [when for when, sense in edges(wave["time"], wave["compare_clock"], VDD / 2) if sense > 0]
+    assert np.interp(strobes[5], wave["time"], wave["present"]) * 1e3 == pytest.approx(342.0)
+
+
+def test_every_code_winning_ends_on_best():
+    levels = tuple(300.0 + 5 * code for code in range(8))
+    found = figures(levels_mv=levels)
+    assert found["cal_code"] == 7
+    assert found["held_mv"] == pytest.approx(levels)
+    assert found["level_mv"] == pytest.approx(335.0 - 100.0)
+
+
+@pytest.mark.parametrize("release", [102e-9, 105.5e-9, 114.9e-9])
+def test_done_is_timed_from_the_reset_release(release):
+    done = calibration_wave.rising_edge(89, release) + calibration_wave.EDGE / 2
+    found = figures(release=release)
+    assert found["done_after_reset_ns"] == pytest.approx((done - release - calibration_wave.EDGE / 2) * 1e9)
+
+
+def test_a_reset_that_never_rises_fails():
+    with pytest.raises(MeasurementError, match="rst_n never rose"):
+        figures(reset_rises=False)
 
 
 def test_a_hold_switch_opening_on_a_strobe_edge_gives_no_gap():
-    assert transient_figures(record(opening=10e-9), VDD)["least_switch_gap_ns"] == pytest.approx(0.0, abs=0.03)
+    assert figures(opening=calibration_wave.HOLD + 1)["least_switch_gap_ns"] == pytest.approx(0.0, abs=0.03)
 
 
 def test_a_search_that_never_finishes_fails():
+    wave = calibration_wave.wave()
+    early = wave["time"] < 900e-9
     with pytest.raises(MeasurementError, match="done never rose"):
-        transient_figures(record(done_at=2e-6), VDD)
+        transient_figures(uniform({name: values[early] for name, values in wave.items()}), VDD)
     with pytest.raises(MeasurementError, match="too short"):
-        transient_figures(record(done_at=1.18e-6), VDD)
-
-
-def test_held_levels_follow_the_codes():
-    figures = transient_figures(record(), VDD)
-    assert figures["held_mv"] == pytest.approx(300 + 10 * np.arange(8))
+        figures(idle=20e-9)
 
 
 def test_a_code_left_unstrobed_fails():
     with pytest.raises(MeasurementError, match="not 0 to 7"):
-        transient_figures(record(strobed=range(7)), VDD)
+        figures(strobed=range(7))
+
+
+def test_a_code_measured_twice_fails():
+    with pytest.raises(MeasurementError, match="2 hold switches opened ahead of the strobe of code 4"):
+        figures(second_opening=4)
+
+
+def test_a_code_that_no_hold_switch_sampled_fails():
+    with pytest.raises(MeasurementError, match="0 hold switches opened ahead of the strobe of code 3"):
+        figures(unheld=3)
 
 
 def tank(vertex, curvature=0.02):

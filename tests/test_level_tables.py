@@ -10,7 +10,7 @@ import pytest
 from crux_model import ModelError
 from crux_model.level_tables import (drain_amplitude, held_level, read_table, rows, table_text,
                                      tank_levels)
-from crux_model.search import search
+from crux_model.search import search, steps
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS = ROOT / "tests/cases/levels.txt"
@@ -33,10 +33,11 @@ def test_held_level_grows_as_amplitude_to_the_power_1_9():
     assert rise[1] / rise[0] == pytest.approx(2 ** 1.9, rel=1e-12)
 
 
-@pytest.mark.parametrize("peak", [0.0, 2.25, 3.5, 6.75])
-def test_tank_without_offset_lands_on_the_nearest_code(peak):
-    # a peak midway between codes ties them, and the tie keeps the lower
-    assert search(tank_levels(peak)) == int(np.floor(peak + 0.5 - 1e-9))
+@pytest.mark.parametrize("peak, code", [(0.0, 0), (2.25, 2), (3.5, 3), (2.5, 3), (6.75, 7)])
+def test_tank_without_offset_lands_on_the_nearest_code(peak, code):
+    # A peak midway between codes ties them. After four wins the upper code
+    # of the tie is held on present and loses, after three on best and wins.
+    assert search(tank_levels(peak)) == code
 
 
 def test_peak_below_and_above_the_bank():
@@ -66,6 +67,25 @@ def test_table_holds_offsets_of_both_signs_ties_and_sweeps():
     codes = {name: code for name, _, _, code in table}
     assert codes["tie_3_4_offset_-1mv"] == 3
     assert codes["tie_3_4_offset_+1mv"] == 4
+
+
+def test_table_holds_every_code_winning_and_ties_on_both_capacitors():
+    table = read_table(LEVELS)
+    searched = [steps(levels, offset=offset) for _, offset, levels, _ in table]
+    assert any(all(step.win for step in found) for found in searched)
+    ties = {(step.capacitor, step.win) for (_, offset, _, _), found in zip(table, searched)
+            for step in found[1:] if offset == 0 and step.on_present == step.on_best}
+    assert ties == {("best", True), ("present", False)}
+    # codes below the best that win on an offset, on either capacitor
+    below = set()
+    for found in searched:
+        best = found[0].held
+        for step in found[1:]:
+            if step.win:
+                if step.held < best:
+                    below.add(step.capacitor)
+                best = step.held
+    assert below == {"present", "best"}
 
 
 @pytest.mark.parametrize("text", [

@@ -8,7 +8,9 @@ from . import MeasurementError
 from .codes import best_code
 
 CONTROLS = ("bank0", "bank1", "bank2", "sample_present", "sample_best", "compare_clock", "detector_reset")
-TRANSIENT_NAMES = ("time", "power", "done_out", "code_bit0", "code_bit1", "code_bit2", *CONTROLS, "level", "present", "best", "gate")
+TRANSIENT_NAMES = ("time", "power", "done_out", "code_bit0", "code_bit1", "code_bit2", *CONTROLS, "level", "present", "best", "gate",
+                   "reset")
+HOLDS = {"sample_present": "present", "sample_best": "best"}
 IDLE_WINDOW = 50e-9
 TONE_PERIODS = 20 / 3.55e9
 STROBE_LEAD = 0.1e-9
@@ -46,6 +48,10 @@ def mean_before(time, signal, when, span=TONE_PERIODS):
     return float(np.mean(signal[inside]))
 
 
+def code_at(wave, when, half):
+    return sum(1 << bit for bit in range(3) if value_at(wave["time"], wave[f"bank{bit}"], when) > half)
+
+
 def transient_figures(wave, vdd):
     time, half = wave["time"], vdd / 2
     rises = [when for when, sense in edges(time, wave["done_out"], half) if sense > 0]
@@ -55,53 +61,77 @@ def transient_figures(wave, vdd):
     if time[-1] - finished < IDLE_WINDOW:
         raise MeasurementError(f"the run ends {(time[-1] - finished) * 1e9:.1f} ns after done, too short for the idle power")
 
+    # Reset release to done
+    releases = [when for when, sense in edges(time, wave["reset"], half) if sense > 0 and when < finished]
+    if not releases:
+        raise MeasurementError("rst_n never rose before done, so the search has no release to be timed from")
+    done_after_reset_ns = (finished - releases[-1]) * 1e9
+
     # Code found and idle power
     code = sum(1 << bit for bit in range(3) if wave[f"code_bit{bit}"][-1] > half)
     idle = time >= finished
     power_mw = float(np.mean(wave["power"][idle])) * 1e3
 
     # Gate bias at the start of the search
-    starts = [when for when, sense in edges(time, wave["sample_present"], half) if sense > 0]
+    starts = [when for name in HOLDS for when, sense in edges(time, wave[name], half) if sense > 0]
     if not starts:
-        raise MeasurementError("sample_present never rose, so the search never started")
-    gate_settled_pct = 100 * mean_before(time, wave["gate"], starts[0]) / mean_before(time, wave["gate"], time[-1])
+        raise MeasurementError("neither hold switch ever rose, so the search never started")
+    gate_settled_pct = 100 * mean_before(time, wave["gate"], min(starts)) / mean_before(time, wave["gate"], time[-1])
 
     # Hold switches against strobes, resets and code changes
-    openings = [when for name in ("sample_present", "sample_best") for when, sense in edges(time, wave[name], half) if sense < 0]
+    openings = [when for name in HOLDS for when, sense in edges(time, wave[name], half) if sense < 0]
     others = [when for when, sense in edges(time, wave["compare_clock"], half) if sense > 0]
     others += [when for name in ("detector_reset", "bank0", "bank1", "bank2") for when, _ in edges(time, wave[name], half)]
     if not openings or not others:
         raise MeasurementError("no hold switch opened, or no strobe, reset or code change was seen")
     least_gap_ns = min(abs(first - second) for first in openings for second in others) * 1e9
 
-    # Detector level at the best code
+    # Detector level at the found code, on the capacitor that held it
+    held_mv, capacitors = held_levels(wave, half)
     resets = [when for when, sense in edges(time, wave["detector_reset"], half) if sense < 0]
-    best_holds = [when for when, sense in edges(time, wave["sample_best"], half) if sense < 0]
-    if not resets or not best_holds:
-        raise MeasurementError("the detector was never reset, or the best level was never held")
+    if not resets:
+        raise MeasurementError("the detector was never reset")
     reset_level = value_at(time, wave["level"], resets[-1] - 0.5e-9)
-    level_mv = (value_at(time, wave["best"], time[-1]) - reset_level) * 1e3
+    level_mv = (value_at(time, wave[capacitors[code]], time[-1]) - reset_level) * 1e3
 
     return {"cal_code": code, "power_mw": power_mw, "gate_settled_pct": gate_settled_pct,
             "least_switch_gap_ns": least_gap_ns, "level_mv": level_mv, "done_ns": finished * 1e9,
-            "held_mv": held_levels(wave, half)}
+            "done_after_reset_ns": done_after_reset_ns, "held_mv": held_mv}
 
 
 def held_levels(wave, half):
-    """Present level of each code as the comparator sees it, just before its strobe."""
+    """Level of each code as the comparator sees it, just before its strobe, and the capacitor that holds it.
+
+    Each code is held on one capacitor, present or best by the role of the
+    moment, so the level is read from the node whose hold switch opened
+    after the previous strobe and by the end of this one, in the same code.
+    """
     time = wave["time"]
-    held = {}
-    for when, sense in edges(time, wave["compare_clock"], half):
-        if sense < 0:
-            continue
+    openings = sorted((when, node) for line, node in HOLDS.items()
+                      for when, sense in edges(time, wave[line], half) if sense < 0)
+    strobe_edges = edges(time, wave["compare_clock"], half)
+    falls = [when for when, sense in strobe_edges if sense < 0]
+    held, capacitors = {}, {}
+    previous = -np.inf
+    for when in [when for when, sense in strobe_edges if sense > 0]:
+        end = min([fall for fall in falls if fall > when], default=time[-1])
         look = when - STROBE_LEAD
-        code = sum(1 << bit for bit in range(3) if value_at(time, wave[f"bank{bit}"], look) > half)
+        code = code_at(wave, look, half)
         if code in held:
             raise MeasurementError(f"code {code} was strobed twice")
-        held[code] = value_at(time, wave["present"], look) * 1e3
+        inside = [(opened, node) for opened, node in openings if previous < opened < end]
+        if len(inside) != 1:
+            raise MeasurementError(f"{len(inside)} hold switches opened ahead of the strobe of code {code}, not one")
+        opened, node = inside[0]
+        if code_at(wave, opened, half) != code:
+            raise MeasurementError(f"the {node} hold switch opened in code {code_at(wave, opened, half)}, "
+                                   f"not in code {code} that it was strobed for")
+        held[code] = value_at(time, wave[node], look) * 1e3
+        capacitors[code] = node
+        previous = end
     if sorted(held) != list(range(8)):
         raise MeasurementError(f"the strobes cover codes {sorted(held)}, not 0 to 7")
-    return np.array([held[code] for code in range(8)])
+    return np.array([held[code] for code in range(8)]), [capacitors[code] for code in range(8)]
 
 
 def ac_rows(rows):

@@ -72,11 +72,19 @@ def rows():
     for offset_mv in (-1, 1):
         cases.append((f"tie_3_4_offset_{offset_mv:+d}mv", offset_mv * 1e-3, tank_levels(3.5)))
 
-    # Ties
+    # Ties, which go to the level on the capacitor named best
+    cases.append(("tie_on_best", 0.0, np.array([0.20, 0.20, 0.19, 0.18, 0.17, 0.16, 0.15, 0.14])))
+    cases.append(("tie_on_present", 0.0, np.array([0.20, 0.21, 0.21, 0.19, 0.18, 0.17, 0.16, 0.15])))
     cases.append(("tie_flat", 0.0, np.full(CODES, 0.2)))
     cases.append(("tie_plateau", 0.0, np.array([0.20, 0.21, 0.22, 0.22, 0.22, 0.21, 0.20, 0.19])))
     cases.append(("tie_two_peaks", 0.0, np.array([0.20, 0.23, 0.20, 0.20, 0.23, 0.20, 0.20, 0.20])))
     cases.append(("tie_steps", 0.0, np.array([0.20, 0.20, 0.21, 0.21, 0.22, 0.22, 0.20, 0.20])))
+
+    # Wins and losses in turn, so the role stays put over a loss and the
+    # offset helps a code on one capacitor and hinders it on the other
+    zigzag = np.array([0.200, 0.210, 0.205, 0.220, 0.215, 0.230, 0.225, 0.240])
+    for offset_mv in (-7, 0, 7):
+        cases.append((f"zigzag_offset_{offset_mv:+d}mv", offset_mv * 1e-3, zigzag))
 
     # Monotone sweeps
     rising = 0.15 + 0.005 * np.arange(CODES)

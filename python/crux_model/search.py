@@ -2,35 +2,53 @@
 # search.py - the code search as cal_search runs it
 # ------------------------------------------------------------------------------
 
+from collections import namedtuple
+
 import numpy as np
 
 from crux_model import ModelError
 
 CODES = 8
+CAPACITORS = ("present", "best")
+
+Step = namedtuple("Step", "code capacitor held on_present on_best decision win")
 
 
-def search(levels, offset=0.0, present_error=0.0, best_error=0.0, polarity=1):
-    """Code that cal_search keeps from the held level of each code.
+def steps(levels, offset=0.0, present_error=0.0, best_error=0.0, polarity=1):
+    """Each code's step of the search: where it was held, what the comparator saw and whether it won.
 
-    The comparator sees present + present_error + offset against
-    best + best_error and says the present code wins only when the sum is
-    strictly larger, so a tie keeps the older code. Code 0 is always stored.
-    A polarity of -1 is a comparator whose inputs are swapped.
+    Each code is held once, on the capacitor that does not hold the best
+    level: present while the role is 0, best while it is 1. A capacitor's
+    own hold error for that code is added to its level. The comparator sees
+    the node present plus the offset against the node best, whichever of
+    them holds the new code, and its decision is high only when the first is
+    strictly larger. The code wins on the decision XOR the role, so the
+    offset favours a new code on present and works against one on best, and
+    a tie goes to the level on best. Code 0 always wins, and a win toggles
+    the role. A polarity of -1 is a comparator whose inputs are swapped.
     """
     levels = _levels(levels)
-    present_error = _per_code(present_error, "present_error")
-    best_error = _per_code(best_error, "best_error")
+    errors = {"present": _per_code(present_error, "present_error"), "best": _per_code(best_error, "best_error")}
     if polarity not in (1, -1):
         raise ModelError(f"polarity must be 1 or -1, not {polarity!r}")
 
-    best = 0
-    best_held = levels[0] + best_error[0]
-    for code in range(1, CODES):
-        present_held = levels[code] + present_error[code]
-        if polarity * (present_held + offset - best_held) > 0:
-            best = code
-            best_held = levels[code] + best_error[code]
-    return best
+    role = 0
+    nodes = {"present": 0.0, "best": 0.0}
+    found = []
+    for code in range(CODES):
+        capacitor = CAPACITORS[role]
+        nodes[capacitor] = levels[code] + errors[capacitor][code]
+        decision = polarity * (nodes["present"] + offset - nodes["best"]) > 0
+        win = code == 0 or bool(decision) != bool(role)
+        found.append(Step(code, capacitor, nodes[capacitor], nodes["present"], nodes["best"], bool(decision), win))
+        if win:
+            role = 1 - role
+    return found
+
+
+def search(levels, offset=0.0, present_error=0.0, best_error=0.0, polarity=1):
+    """Code that cal_search keeps from the held level of each code (see steps)."""
+    return max(step.code for step in steps(levels, offset, present_error, best_error, polarity) if step.win)
 
 
 def code_error(found, best):

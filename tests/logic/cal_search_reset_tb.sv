@@ -142,8 +142,12 @@ module cal_search_reset_tb;
         repeat (3) @(posedge clk);
         #2.9;
         rst_n = 1'b1;
-        repeat (97) @(posedge clk);
+        repeat (57) @(posedge clk);
         #4.4;
+        if (done !== 1'b0 || det_en !== 1'b1) begin
+            errors++;
+            $display("FAIL windowed: the reset meant for mid-search comes outside the search");
+        end
         rst_n = 1'b0;
         #0.001;
         check_outputs();

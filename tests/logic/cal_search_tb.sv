@@ -11,12 +11,14 @@ module cal_search_tb;
     localparam int  MAX_ROWS    = 512;
     localparam int  SEED        = 20250113;
 
-    // Cycles from the first rising edge after the reset release to done:
-    // synchroniser and idle 2, wait 32, apply 4, 12 a code and 9 more a win
-    localparam int  FIXED_CYCLES = 2 + 32 + 4 + 12 * CODES;
-    localparam int  WIN_CYCLES   = 9;
+    // Sequence timing, and the rising edges from the reset release to the
+    // one that raises done: synchroniser 2, idle 1, wait, every code and apply
+    localparam int  HOLD_EDGE    = 5;
+    localparam int  WAIT_CYCLES  = 26;
+    localparam int  CODE_CYCLES  = HOLD_EDGE + 2;
+    localparam int  APPLY_CYCLES = 4;
+    localparam int  DONE_CYCLES  = 2 + 1 + WAIT_CYCLES + CODES * CODE_CYCLES + APPLY_CYCLES;
     localparam int  DONE_LIMIT   = 400;
-    localparam int  WAIT_CYCLES  = 32;
 
     // -------------------------------------------------------------------------
     // Device
@@ -98,18 +100,27 @@ module cal_search_tb;
             fail($sformatf("%s holds no rows", path));
     endtask
 
-    // Wins and kept code by the strict rule, from the table alone
+    // Wins and kept code from the table alone. Each code is held on the
+    // capacitor that does not hold the best level, and the comparator sees
+    // present plus the offset against best whichever of them is new.
     task automatic table_search(input int row, output int wins, output int kept);
-        real best_level;
+        real best_level, on_present, on_best;
+        logic role, decision;
         kept       = 0;
         best_level = tables[row][0];
         wins       = 1;
-        for (int k = 1; k < CODES; k++)
-            if ((tables[row][k] + offsets[row]) - best_level > 0.0) begin
+        role       = 1'b1;
+        for (int k = 1; k < CODES; k++) begin
+            on_present = role ? best_level : tables[row][k];
+            on_best    = role ? tables[row][k] : best_level;
+            decision   = (on_present + offsets[row]) - on_best > 0.0;
+            if (decision ^ role) begin
                 kept       = k;
                 best_level = tables[row][k];
+                role       = !role;
                 wins++;
             end
+        end
     endtask
 
     // -------------------------------------------------------------------------
@@ -131,8 +142,19 @@ module cal_search_tb;
         return level[code];
     endfunction
 
-    always @(negedge samp_present) present_held = detector_level();
-    always @(negedge samp_best)    best_held    = detector_level();
+    // Code whose level each capacitor holds, -1 after a reset
+    int present_code = -1;
+    int best_code    = -1;
+
+    always @(negedge samp_present) begin
+        present_held = detector_level();
+        present_code = $isunknown(code) ? -1 : int'(code);
+    end
+
+    always @(negedge samp_best) begin
+        best_held = detector_level();
+        best_code = $isunknown(code) ? -1 : int'(code);
+    end
 
     always @(posedge cmp_clk)
         if (rst_n === 1'b1)
@@ -143,7 +165,7 @@ module cal_search_tb;
     // -------------------------------------------------------------------------
     // The outputs expected in each half cycle, stepped through the sequence
     // table from the reset release. A code wins on the comparator's decision
-    // as the logic samples it.
+    // as the logic samples it, read against the role of the capacitors.
 
     logic [2:0] expect_code;
     logic       expect_det_en, expect_det_rst, expect_samp_present;
@@ -162,10 +184,12 @@ module cal_search_tb;
 
     task automatic reference_search();
         logic [2:0] kept;
+        logic       role, win;
 
         expect_reset();
         reference_wins = 0;
         kept           = 3'd0;
+        role           = 1'b0;
 
         // Synchroniser, idle and wait
         repeat (3) @(posedge clk);
@@ -175,32 +199,31 @@ module cal_search_tb;
         for (int k = 0; k < CODES; k++) begin
             expect_code         = k[2:0];
             expect_det_rst      = 1'b1;
-            expect_samp_present = 1'b1;
+            expect_samp_present = !role;
+            expect_samp_best    = role;
             @(posedge clk);
             expect_det_rst = 1'b0;
-            repeat (8) @(posedge clk);
+            repeat (HOLD_EDGE - 1) @(posedge clk);
             @(negedge clk);
             expect_samp_present = 1'b0;
+            expect_samp_best    = 1'b0;
             @(posedge clk);
             expect_cmp_clk = 1'b1;
             @(negedge clk);
             expect_cmp_clk = 1'b0;
             @(posedge clk);
 
-            if (k == 0 || cmp === 1'b1) begin
+            win = (k == 0) || ((cmp === 1'b1) ^ role);
+            if (win) begin
                 kept = k[2:0];
+                role = !role;
                 reference_wins++;
-                expect_det_rst   = 1'b1;
-                expect_samp_best = 1'b1;
-                @(posedge clk);
-                expect_det_rst = 1'b0;
-                repeat (8) @(posedge clk);
-                @(negedge clk);
-                expect_samp_best = 1'b0;
-                @(posedge clk);
-            end else begin
-                @(posedge clk);
             end
+
+            // The kept level must still sit on one of the capacitors
+            if (rst_n === 1'b1 && present_code != kept && best_code != kept)
+                fail($sformatf("the level of kept code %0d is on neither capacitor (present %0d, best %0d)",
+                               kept, present_code, best_code));
         end
 
         // Apply and done
@@ -279,12 +302,29 @@ module cal_search_tb;
     always @(negedge samp_present or negedge samp_best) begin
         check_gap(event_at, "strobe, reset or code change");
         hold_opened_at = $realtime;
+        if (checking && rst_n === 1'b1 && clk !== 1'b0)
+            fail("a hold switch opened off a falling clock edge");
     end
 
+    // The strobe comes exactly half a cycle after the hold opening of its code
     always @(posedge cmp_clk) begin
         check_gap(hold_opened_at, "strobe");
+        if (checking && rst_n === 1'b1 && ($realtime - hold_opened_at > HALF_PERIOD + 0.001 ||
+                                           $realtime - hold_opened_at < HALF_PERIOD - 0.001))
+            fail($sformatf("strobe %0.3f ns after the hold opening, not half a cycle",
+                           $realtime - hold_opened_at));
         event_at = $realtime;
     end
+
+    // One hold sample a code, so a win is never measured again
+    int samples_seen = 0;
+
+    always @(posedge samp_present or posedge samp_best)
+        if (checking && rst_n === 1'b1) begin
+            samples_seen++;
+            if (samp_present === 1'b1 && samp_best === 1'b1)
+                fail("both hold switches track at once");
+        end
 
     always @(det_rst) begin
         check_gap(hold_opened_at, "detector reset edge");
@@ -368,15 +408,16 @@ module cal_search_tb;
 
         run_name = "full";
         release_reset(random_ns(2 * HALF_PERIOD));
+        samples_seen = 0;
         fork begin : reference reference_search(); end join_none
 
+        // Rising edges from the release to the one that raises done
         cycles = -1;
-        @(posedge clk);
-        for (int cycle = 0; cycle < DONE_LIMIT && cycles < 0; cycle++) begin
+        for (int cycle = 1; cycle <= DONE_LIMIT && cycles < 0; cycle++) begin
             @(posedge clk);
             #0.001;
             if (done === 1'b1)
-                cycles = cycle + 1;
+                cycles = cycle;
         end
 
         if (cycles < 0) begin
@@ -388,11 +429,13 @@ module cal_search_tb;
                                kept, expected[row]));
             if (code !== expected[row][2:0])
                 fail($sformatf("code %0d, expected %0d", code, expected[row]));
-            if (cycles != FIXED_CYCLES + WIN_CYCLES * wins)
+            if (cycles != DONE_CYCLES)
                 fail($sformatf("%0d cycles from the reset release to done, expected %0d",
-                               cycles, FIXED_CYCLES + WIN_CYCLES * wins));
+                               cycles, DONE_CYCLES));
             if (reference_wins != wins)
                 fail($sformatf("%0d codes stored, %0d by the table", reference_wins, wins));
+            if (samples_seen != CODES)
+                fail($sformatf("%0d hold samples in the search, not one a code", samples_seen));
             searches++;
             if (cycles > longest)
                 longest = cycles;
@@ -407,7 +450,7 @@ module cal_search_tb;
         int abort_after;
 
         run_name    = "aborted";
-        abort_after = 1 + $unsigned($random(seed)) % 200;
+        abort_after = 1 + $unsigned($random(seed)) % DONE_CYCLES;
         release_reset(random_ns(2 * HALF_PERIOD));
         fork begin : reference reference_search(); end join_none
         repeat (abort_after) @(posedge clk);
@@ -446,6 +489,8 @@ module cal_search_tb;
 
         if (searches != 2 * rows)
             fail($sformatf("%0d full searches ended of %0d", searches, 2 * rows));
+        if (least_gap_ns > HALF_PERIOD)
+            fail("no hold opening was timed against a strobe, reset or code change");
 
         $display("searches = %0d", searches);
         $display("longest_search_cycles = %0d", longest);
