@@ -49,11 +49,12 @@ cdone      done_late 0            1p
 set wr_singlescale
 set wr_vecnames
 
-* The run may last up to a search in which every code wins (204 cycles after
-* the reset) and 100 ns of idle after it. It is written as simulated, with
-* no linearize, because linearize fills a stopped run out to its stop time.
+* Every search takes 89 cycles from the reset release, so done comes at about
+* 0.99 us. The stop time only bounds a search that never ends. The run is
+* written as simulated, with no linearize, because linearize fills a stopped
+* run out to its stop time.
 stop when v(done_late) > 0.55
-tran 25p 2.25u 0 10p
+tran 25p 1.5u 0 10p
 let power = -v(vdd_pin) * i(vramp)
 let done_out = v(done)
 let code_bit0 = v(code0)
