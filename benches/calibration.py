@@ -103,6 +103,16 @@ def main():
     wave = calibration.uniform(wave)
     search = calibration.transient_figures(wave, vdd)
 
+    # Comparator range above the held levels
+    floor = float(np.max(search["held_mv"])) / 1e3
+    text = re.sub(r"(?m)^let floor = \S+$", f"let floor = {floor:.4f}", body("comparator_range.sp"))
+    text = re.sub(r"(?m)^let supply = \S+$", f"let supply = {vdd:.4f}", text)
+    log, _ = simulate(folder, "range", text, [])
+    ranges = {name: float(value) for name, value in
+              re.findall(r"(?m)^(comparator_cm_max_mv|comparator_headroom_mv) = (\S+)$", log)}
+    if len(ranges) != 2:
+        fail(f"the comparator range run printed {sorted(ranges)}, not its two figures; see {folder / 'range.log'}")
+
     # AC over the eight codes
     log, _ = simulate(folder, "ac", body("calibration_ac.sp"), [folder / "crux_tune.spice"])
     rows = {state: [line.split()[1:] for line in log.split("\n") if line.startswith(f"ac_row_{state} ")] for state in (0, 1)}
@@ -111,7 +121,7 @@ def main():
     sweep = calibration.ac_figures(gain, drain_off, drain_on, search["held_mv"])
 
     held = search.pop("held_mv")
-    figures = search | sweep
+    figures = search | sweep | ranges
     figures["code_error_lsb"] = abs(search["cal_code"] - sweep["ac_best_code"])
     figures["transient_cpu_s"] = seconds
     for name, value in figures.items():

@@ -130,38 +130,41 @@ rf bench on the extracted core, at the AC best code of that corner).
 ------------
 
 The search runs on the 100 MHz clock. rst_n is released into a two-flop
-synchroniser, and a wait of 32 cycles lets the bias and the DC block settle
-with the detector on. Each code then takes the steps listed in the following
-table, where n.5 is the falling edge within cycle n of that code.
+synchroniser, and a wait of 26 cycles lets the gate bias settle with the
+detector on. The two hold capacitors take turns: the one that holds the best
+level so far stays held, and each code is measured on the other one (X). A
+role bit in cal_search says which capacitor holds the best level, and a win
+toggles it, so a code that wins is never measured a second time. Each code
+takes the steps listed in the following table, where n.5 is the falling edge
+within cycle n of that code.
 
 =====  ==========================================================
 Edge   Action
 =====  ==========================================================
-0      apply code k, assert det_rst and samp_present
-1      release det_rst, the detector and the present capacitor settle
-9.5    samp_present low, present level held
-10     cmp_clk high (low again at 10.5)
-11     on a win (or k = 0) store k, assert det_rst and samp_best
-12     release det_rst, the detector and the best capacitor settle
-20.5   samp_best low, best level held
+0      apply code k, assert det_rst and the sample switch of X
+1      release det_rst, the detector and X settle together
+5.5    sample switch of X low, level held
+6      cmp_clk high (low again at 6.5)
+7      decide, store k and toggle the role on a win (or k = 0), apply
+       code k + 1
 =====  ==========================================================
 
-A hold switch always opens on a falling edge, half a cycle before the next
-strobe, reset or code change. A code that loses takes 12 cycles and one that
-wins takes 21. After code 7 the best code is applied, det_en falls and done
-rises.
+cmp is high when the node present exceeds the node best, so a code wins when
+cmp differs from the role bit (role 0: X is the present capacitor). A hold
+switch always opens on a falling edge, half a cycle before the next strobe,
+reset or code change. After code 7 the best code is applied, det_en falls
+and done rises.
 
 5.2 Timing
 ----------
 
-The search takes 134 cycles plus 9 for each code that is stored, counted
-from the first rising edge after rst_n is released, and at most 206 cycles
-(2.06 us at 100 MHz) when every code wins. At tt the whole circuit raised
-done 1.805 us after the start of the supply ramp (``signoff sim
-signoff/crux_tune.toml calibration --corner tt`` on commits 207c657 and
-dc8f8d0, extracted core), with rst_n released at
-102 ns and four codes stored. Once done is high the detector and comparator
-are off and the clock can be stopped.
+Every search takes 89 cycles from the first rising edge after rst_n is
+released: 2 in the synchroniser, 1 to enter the wait, 26 of wait, 7 for each
+of the 8 codes and 4 to apply the best code. At every corner the whole
+circuit raised done 883 ns after rst_n rose (``signoff sim
+signoff/crux_tune.toml calibration`` on the search of commit 0cf2cb8,
+extracted core, rst_n released at 102 ns). Once done is high the detector and
+comparator are off and the clock can be stopped.
 
 5.3 Accuracy
 ------------

@@ -955,6 +955,55 @@ CI run of the landing of commit cb922a1 (the circuit of 8ebc804 with a README
 change) passed in 5417 s (90.3 minutes) of wall time on 8 cores, three times
 the 30 minutes aimed at. That run's per-bench CPU times were not kept.
 
+2.4 Where the transient's time goes
+-----------------------------------
+
+A 100 ns piece of the whole-circuit transient at tt, cut from the deck of the
+CI run of 8ebc804 (the first 100 ns of the power-up, with ngspice's rusage),
+was rerun with one setting changed at a time. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Run
+     - Accepted points
+     - Rejected points
+     - CPU time
+     - Result
+   * - reference (gear, reltol 1e-4, 10 ps)
+     - 22,612
+     - 8,691
+     - 83.2 s
+     - 73.5 s of it loading the devices
+   * - no tone
+     - 10,214
+     - 94
+     - 23.1 s
+     - the 10 ps largest step sets the points
+   * - trtol 1 or 14, or itl4 40
+     - 22,612
+     - 8,691
+     - 86 to 94 s
+     - no change, so the rejections come neither from the truncation
+       tolerance nor from the iteration limit
+   * - chgtol 1e-13
+     - 20,923
+     - 8,924
+     - 85.0 s
+     - no gain
+   * - KLU in place of Sparse 1.3 (250 ns piece)
+     - 
+     - 
+     - 205 s against 209 s
+     - no gain
+
+The matrix work is under 5% of the run. The time goes into evaluating the
+kit's PSP devices at each Newton iteration (about 1 ms for the whole circuit)
+at about 2.4 iterations a point, and the tone at 3.55 GHz sets the number of
+points. The lever is the simulated time, which the faster search of section
+1.58 halves.
+
 3 What sets the input resistance
 ================================
 
