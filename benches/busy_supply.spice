@@ -81,8 +81,8 @@ bbaseband  vdd vss         i = {peak} * (slot(time - {phase}) < {block})
 * drivers, the vcas divider with its capacitors, the ESD diodes and the
 * blocks' bias networks. This network was fitted to the vdd-vss admittance
 * of the analog top in an AC run (schematic core, tt, detector off, code 3).
-* It holds 1.8 pF and stays within 10% of the run's impedance from 50 MHz to
-* 2 GHz. Over the codes the run gave 1.3 pF (code 0) to 2.7 pF (code 7) at
+* It holds 1.8 pF and stays within 11% of the run's impedance from 50 MHz to
+* 2 GHz. Over the codes the run gave 0.9 pF (code 0) to 2.7 pF (code 7) at
 * 100 MHz.
 *
 * The tank's series resonance near 3.55 GHz is left out. The bench's tone

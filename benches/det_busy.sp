@@ -29,6 +29,12 @@
 .param triple   = {3*code}
 .param edge     = 100p
 
+.csparam cycle  = {cycle}
+.csparam start  = {start}
+.csparam code   = {code}
+.csparam triple = {triple}
+.csparam hold   = {hold}
+
 * Tone amplitudes at the drain
 .param low      = 0.12
 .param step     = 0.002
@@ -109,10 +115,7 @@ xdrvcmp    cmp decision vdd vss                                      sg13g2_buf_
 
 .control
 let triples = 10
-let t_start = 2*10e-9 + 26*10e-9
-let t_code = 7*10e-9
-let t_triple = 3*t_code
-let t_stop = t_start + triples*t_triple
+let t_stop = start + triples*triple
 let sentinel = 1e30
 
 * Quiet supply, kept as its own plot
@@ -126,9 +129,9 @@ let quiet_tie = vector(triples)
 let failed = 0
 let k = 0
 while k < triples
-  let t_one = t_start + k*t_triple + t_code + 6*10e-9 - 0.1e-9
-  let t_two = t_one + t_code
-  let t_tie = t_start + k*t_triple + 2*t_code - 0.1e-9
+  let t_one = start + k*triple + code + (hold + 1)*cycle - 0.1e-9
+  let t_two = t_one + code
+  let t_tie = start + k*triple + 2*code - 0.1e-9
   let d1 = sentinel
   let d2 = sentinel
   let tie = sentinel
@@ -155,10 +158,7 @@ set quiet_plot = $curplot
 alterparam busy = 1
 reset
 let triples = 10
-let t_start = 2*10e-9 + 26*10e-9
-let t_code = 7*10e-9
-let t_triple = 3*t_code
-let t_stop = t_start + triples*t_triple
+let t_stop = start + triples*triple
 let sentinel = 1e30
 tran 10p $&t_stop 0 20p
 let difference = v(best) - v(present)
@@ -174,10 +174,10 @@ let correct = 1
 let ties_changed = 0
 let k = 0
 while k < triples
-  let t_one = t_start + k*t_triple + t_code + 6*10e-9 - 0.1e-9
-  let t_two = t_one + t_code
-  let t_tie = t_start + k*t_triple + 2*t_code - 0.1e-9
-  let t_decide = t_start + k*t_triple + 3*t_code - 0.1e-9
+  let t_one = start + k*triple + code + (hold + 1)*cycle - 0.1e-9
+  let t_two = t_one + code
+  let t_tie = start + k*triple + 2*code - 0.1e-9
+  let t_decide = start + (k + 1)*triple - 0.1e-9
   let d1 = sentinel
   let d2 = sentinel
   let tie = sentinel
@@ -225,8 +225,8 @@ end
 * Supply at the pins over the triples
 let bottom = sentinel
 let ball = sentinel
-meas tran bottom min supply from=$&t_start to=$&t_stop
-meas tran ball find v(xsupply.ball) at=$&t_start
+meas tran bottom min supply from=$&start to=$&t_stop
+meas tran ball find v(xsupply.ball) at=$&start
 if bottom eq sentinel
   let failed = 1
 end
