@@ -8,7 +8,7 @@ PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-CELLS    := lna_core lna_bias tank_bank rf_core peak_detector hold_pair strongarm
+CELLS    := lna_core lna_bias tank_bank rf_core peak_detector hold_pair strongarm supply_decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists logic level-tables layout extract setup calibrate test signoff crossings flow model-seeds tone-range touchstone datasheet clean
@@ -126,9 +126,11 @@ datasheet: all setup
 	$(KLAYOUT_PYTHON) layout/picture.py build/gds/rf_core.gds doc/figures/layout.png
 	@$(ROWS_MISSED) build/datasheet/rf.log build/datasheet/calibration.log
 
-# Both ends of the tone's range at every corner, outside CI
-# CI runs the weak end at ss_hot and the strong end at ss_cold. The log of
-# each end is kept whatever its rows say, and the missed rows are listed.
+# Both ends of the tone's range at every corner, and the busy supply at
+# ss_hot, outside CI
+# CI runs the weak end at ss_hot, the strong end at ss_cold and the busy
+# supply at tt. Each log is kept whatever its rows say, and the missed rows
+# are listed.
 TONE_CORNERS := tt,ss_hot,ss_cold,ff_hot,ff_cold
 
 tone-range: all setup
@@ -136,7 +138,9 @@ tone-range: all setup
 	  --corner $(TONE_CORNERS) --samples 0 -j 5 --out build/tone_range/weak
 	$(SIM_KEPT) build/tone_range/strong.log signoff/crux_tune.toml calibration_strong \
 	  --corner $(TONE_CORNERS) --samples 0 -j 5 --out build/tone_range/strong
-	@$(ROWS_MISSED) build/tone_range/weak.log build/tone_range/strong.log
+	$(SIM_KEPT) build/tone_range/busy.log signoff/crux_tune.toml calibration_busy \
+	  --corner ss_hot --samples 0 -j 1 --out build/tone_range/busy
+	@$(ROWS_MISSED) build/tone_range/weak.log build/tone_range/strong.log build/tone_range/busy.log
 
 # Model search over mismatch seeds, outside CI
 # Thirty mismatch samples of the model bench at each corner give the spread

@@ -30,6 +30,15 @@
 
 .subckt busy_supply vdd vss
 + supply=1.2 peak=5m phase=0 cycle=10n edge=200p width=1n slip=0 block=1e6
+vball      ball 0          {supply}
+xpackage   ball vdd vss    busy_package peak={peak} phase={phase} cycle={cycle}
++                          edge={edge} width={width} slip={slip} block={block}
+.ends busy_supply
+
+* The package and the baseband without the ball's source, for a bench that
+* ramps the supply itself
+.subckt busy_package ball vdd vss
++ peak=5m phase=0 cycle=10n edge=200p width=1n slip=0 block=1e6
 
 .param period = {block*cycle + slip}
 .param flat   = {width - edge}
@@ -41,9 +50,6 @@
 .func count(u)  {blk(u)*block + slot(u)}
 .func wrap(n)   {n - 128*floor(n/128)}
 .func ramp(x)   {max(0, min(1, min(x/edge, (2*edge + flat - x)/edge)))}
-
-* Supply at the ball
-vball      ball 0          {supply}
 
 * Bondwires
 lvdd       ball vdd_wire   1n
@@ -71,16 +77,17 @@ bbaseband  vdd vss         i = {peak} * (slot(time - {phase}) < {block})
 + 104,0.99, 105,0.59, 106,0.59, 107,0.58, 108,0.69, 109,0.88, 110,0.52, 111,0.37,
 + 112,0.26, 113,0.48, 114,0.74, 115,0.68, 116,0.46, 117,0.59, 118,0.75, 119,0.17,
 + 120,0.10, 121,0.42, 122,0.23, 123,0.31, 124,0.10, 125,0.37, 126,0.16, 127,0.71)
-.ends busy_supply
+.ends busy_package
 
 * ------------------------------------------------------------------------------
 * Decoupling of the IP
 * ------------------------------------------------------------------------------
-* The IP has no capacitor of its own between vdd and vss. What decouples
-* them is the tank behind Ld, the bank's control lines held high by their
+* Apart from supply_decap, which benches place beside this network, what
+* decouples vdd and vss is the tank behind Ld, the bank's control lines held high by their
 * drivers, the vcas divider with its capacitors, the ESD diodes and the
 * blocks' bias networks. This network was fitted to the vdd-vss admittance
-* of the analog top in an AC run (schematic core, tt, detector off, code 3).
+* of the analog top without supply_decap in an AC run (schematic core, tt,
+* detector off, code 3).
 * It holds 1.8 pF and stays within 11% of the run's impedance from 50 MHz to
 * 2 GHz. Over the codes the run gave 0.9 pF (code 0) to 2.7 pF (code 7) at
 * 100 MHz.
@@ -91,8 +98,9 @@ bbaseband  vdd vss         i = {peak} * (slot(time - {phase}) < {block})
 * 2 GHz the network is up to 27% above the run's impedance, which adds to
 * the supply's ringing rather than hiding it.
 *
-* Benches that leave out the amplifier add this beside busy_supply. The
-* whole-circuit transient holds the real parts and leaves it out.
+* Benches that leave out the amplifier add this and supply_decap beside
+* busy_supply. The whole-circuit transient holds the real parts and leaves
+* this network out.
 
 .subckt ip_decoupling vdd vss
 cdirect    vdd vss         0.3p

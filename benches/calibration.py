@@ -88,17 +88,40 @@ def tone(text, dbm):
     return line.sub(f".param tone_volts = {volts:.6g}", text)
 
 
+def busy(text):
+    """The transient with vdd and vss through the package, and the baseband's pulses on them.
+
+    The pulses start half a cycle after each rising clock edge, so they
+    straddle the falling edges on which the hold switches open. They take
+    the place of the supply step between codes.
+    """
+    lines = {r"(?m)^\.param supply_step = \S+$": ".param supply_step = 0",
+             r"(?m)^rsupply\s+supply_step_node vdd_pin \S+$":
+                 "xpackage   supply_step_node vdd_pin vss_pin busy_package phase=9.5n",
+             r"(?m)^(xtop\s.*\svdd_pin) 0 (crux_tune_top)$": r"\1 vss_pin \2"}
+    for pattern, replacement in lines.items():
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            fail(f"the transient deck has {count} lines matching {pattern}, not one")
+    return text
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tone-dbm", type=float, default=-30.0)
+    parser.add_argument("--busy", action="store_true", help="supply through the package, with the baseband's pulses")
     options = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     local_netlists(folder)
 
     # Transient from power-up
-    _, seconds = simulate(folder, "transient", gate_probe(tone(body("calibration_transient.sp"), options.tone_dbm)),
-                          [folder / "crux_tune.spice", folder / "crux_tune_top.spice"])
+    transient = gate_probe(tone(body("calibration_transient.sp"), options.tone_dbm))
+    includes = [folder / "crux_tune.spice", folder / "crux_tune_top.spice"]
+    if options.busy:
+        transient = busy(transient)
+        includes.append(ROOT / "benches/busy_supply.spice")
+    _, seconds = simulate(folder, "transient", transient, includes)
     wave = ngspice_data.read_columns(folder / "calibration_transient.txt", required=calibration.TRANSIENT_NAMES)
     wave = calibration.uniform(wave)
     search = calibration.transient_figures(wave, vdd)

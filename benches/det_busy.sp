@@ -5,6 +5,7 @@
 .include ../build/netlist/peak_detector.spice
 .include ../build/netlist/hold_pair.spice
 .include ../build/netlist/strongarm.spice
+.include ../build/netlist/supply_decap.spice
 .include busy_supply.spice
 
 .option method=gear reltol=1e-4
@@ -53,6 +54,7 @@
 xsupply    vdd vss        busy_supply supply={vdd} peak={busy*busy_peak} phase={start}
 +                         cycle={cycle} slip={busy_slip} block={3*(hold + 2)}
 xdecouple  vdd vss        ip_decoupling
+xdecap     vdd vss        supply_decap
 
 * ------------------------------------------------------------------------------
 * Tone

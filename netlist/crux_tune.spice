@@ -6,6 +6,7 @@
 .include ../build/netlist/peak_detector.spice
 .include ../build/netlist/hold_pair.spice
 .include ../build/netlist/strongarm.spice
+.include ../build/netlist/supply_decap.spice
 .include coil.spice
 
 .subckt crux_tune rfin rfout iref code0 code1 code2 det_en det_rst samp_present
@@ -36,6 +37,12 @@ xpadout    rfout vss cparasitic C=30f
 xdetector  drain level detector_reset detector_enable vdd vss peak_detector
 xhold      level present best sample_present sample_best vdd vss hold_pair
 xcompare   present best compare_clock decision vdd vss strongarm
+
+* Supply decoupling
+* The IP shares its supply pads with busy logic, and without this it had
+* only about 1.8 pF between vdd and vss, on which 1 nH bondwires rang by
+* 80 mV at the baseband's pulses.
+xdecap     vdd vss   supply_decap
 
 * Control drivers
 xdrv0      bank0 code0 vdd vss sg13g2_buf_2
