@@ -16,30 +16,30 @@ C {sg13g2_pr/cap_cmim.sym} -400 30 0 0 {name=C1 model=cap_cmim w=14.14e-6 l=14.1
 C {devices/lab_pin.sym} -400 0 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} -400 60 0 0 {name=l2 sig_type=std_logic lab=g}
 T {300 fF: 0.95 of the drain swing reaches g, 14 fF load} -370 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 210 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 210 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 240 2 0 {name=l3 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -420 210 0 0 {name=l4 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -380 180 2 0 {name=l5 sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} -380 210 2 0 {name=l6 sig_type=std_logic lab=vhi}
-T {valley clamp, holds the low peak of g one Vsg under vhi} -360 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 390 0 0 {name=M2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {valley clamp, holds the low peak of g one Vsg under vhi, 4 um for the 2.4 uA pulses} -360 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 390 0 0 {name=M2 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 360 2 0 {name=l7 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} -420 390 0 0 {name=l8 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} -420 390 0 0 {name=l8 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} -380 420 2 0 {name=l9 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -380 390 2 0 {name=l10 sig_type=std_logic lab=vss}
-T {1.2 uA bleed sets the clamp current} -360 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 570 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.4 uA bleed sets the clamp current, so g follows a falling tone in about 5 ns} -360 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 570 0 0 {name=M3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 540 2 0 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -420 570 0 0 {name=l12 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -380 600 2 0 {name=l13 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -380 570 2 0 {name=l14 sig_type=std_logic lab=vss}
-T {follower, weak inversion at 4.7 uA, 9 fF gate} -360 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 750 0 0 {name=M4 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, weak inversion at 9.4 uA, 18 fF gate} -360 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 750 0 0 {name=M4 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 720 2 0 {name=l15 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -420 750 0 0 {name=l16 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} -420 750 0 0 {name=l16 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} -380 780 2 0 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -380 750 2 0 {name=l18 sig_type=std_logic lab=vss}
-T {4.7 uA discharge: 12 ns settling with the hold cap} -360 700 0 0 0.2 0.2 {}
+T {9.4 uA discharge: about 6 ns settling with the hold cap} -360 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -400 930 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 900 0 0 {name=l19 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} -400 960 0 0 {name=l20 sig_type=std_logic lab=vss}
@@ -51,27 +51,27 @@ C {devices/lab_pin.sym} -380 1140 2 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -380 1110 2 0 {name=l24 sig_type=std_logic lab=vss}
 T {reset to vss in well under one cycle} -360 1060 0 0 0.2 0.2 {}
 T {Replica} 0 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 30 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 40 30 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 60 60 2 0 {name=l25 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l26 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 60 0 2 0 {name=l27 sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 60 30 2 0 {name=l28 sig_type=std_logic lab=vhi}
 T {copy of M1} 80 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 210 0 0 {name=M7 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 210 0 0 {name=M7 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 60 180 2 0 {name=l29 sig_type=std_logic lab=gr}
-C {devices/lab_pin.sym} 20 210 0 0 {name=l30 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 20 210 0 0 {name=l30 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 60 240 2 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 60 210 2 0 {name=l32 sig_type=std_logic lab=vss}
 T {copy of M2} 80 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 390 0 0 {name=M8 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 390 0 0 {name=M8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 60 360 2 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l34 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 60 420 2 0 {name=l35 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 60 390 2 0 {name=l36 sig_type=std_logic lab=vss}
 T {copy of M3, drain at vdd so that its DIBL tracks} 80 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 570 0 0 {name=M9 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 570 0 0 {name=M9 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 60 540 2 0 {name=l37 sig_type=std_logic lab=vr}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l38 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l38 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 60 600 2 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 60 570 2 0 {name=l40 sig_type=std_logic lab=vss}
 T {copy of M4} 80 520 0 0 0.2 0.2 {}
@@ -88,57 +88,57 @@ C {devices/lab_pin.sym} 40 1080 0 0 {name=l45 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 40 1140 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {wire to the hold switches} 70 1060 0 0 0.2 0.2 {}
 T {Clamp supply loop} 440 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 30 0 0 {name=M10 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 30 0 0 {name=M10 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 60 2 0 {name=l47 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 460 30 0 0 {name=l48 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 500 0 2 0 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 30 2 0 {name=l50 sig_type=std_logic lab=vdd}
-T {tail, 4.8 uA} 520 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 210 0 0 {name=M11 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, 9.6 uA for twice the loop bandwidth} 520 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 210 0 0 {name=M11 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 240 2 0 {name=l51 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 460 210 0 0 {name=l52 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 500 180 2 0 {name=l53 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 500 210 2 0 {name=l54 sig_type=std_logic lab=vdd}
 T {pmos pair, inputs sit near 0.1 V} 520 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 390 0 0 {name=M12 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 390 0 0 {name=M12 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 420 2 0 {name=l55 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 460 390 0 0 {name=l56 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 500 360 2 0 {name=l57 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 500 390 2 0 {name=l58 sig_type=std_logic lab=vdd}
 T {matched to M11} 520 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 570 0 0 {name=M13 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 570 0 0 {name=M13 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 540 2 0 {name=l59 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 460 570 0 0 {name=l60 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 500 600 2 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 570 2 0 {name=l62 sig_type=std_logic lab=vss}
 T {mirror load} 520 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 750 0 0 {name=M14 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 750 0 0 {name=M14 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 720 2 0 {name=l63 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 460 750 0 0 {name=l64 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 500 780 2 0 {name=l65 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 750 2 0 {name=l66 sig_type=std_logic lab=vss}
 T {mirror load} 520 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 930 0 0 {name=M15 l=1u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 930 0 0 {name=M15 l=1u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 900 2 0 {name=l67 sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 460 930 0 0 {name=l68 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 500 960 2 0 {name=l69 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 930 2 0 {name=l70 sig_type=std_logic lab=vss}
-T {second stage, 7 uA at the density of M13} 520 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1110 0 0 {name=M16 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage, its gm sets the output pole} 520 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1110 0 0 {name=M16 l=1u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 500 1140 2 0 {name=l71 sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 460 1110 0 0 {name=l72 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 500 1080 2 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 1110 2 0 {name=l74 sig_type=std_logic lab=vdd}
-T {9.5 uA pull-up, may reach triode at ss_cold} 520 1060 0 0 0.2 0.2 {}
+T {24 uA pull-up, 19 uA left for M15 after both bleeds, may reach triode at ss_cold} 520 1060 0 0 0.2 0.2 {}
 T {Loop compensation and reference} 880 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 920 30 0 0 {name=R1 w=0.5e-6 l=11.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 30 0 0 {name=R1 w=0.5e-6 l=5.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l75 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 920 60 0 0 {name=l76 sig_type=std_logic lab=z}
-T {6 kohm near 1/gm of M15 moves the Miller zero out} 950 -20 0 0 0.2 0.2 {}
+T {3 kohm near 1/gm of M15 moves the Miller zero out} 950 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 920 210 0 0 {name=C6 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 180 0 0 {name=l77 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 920 240 0 0 {name=l78 sig_type=std_logic lab=vhi}
-T {0.3 pF Miller cap: unity gain near 37 MHz} 950 160 0 0 0.2 0.2 {}
+T {0.3 pF Miller cap: loop unity gain near 21 MHz} 950 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 920 390 0 0 {name=C7 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 360 0 0 {name=l79 sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 920 420 0 0 {name=l80 sig_type=std_logic lab=vss}
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 2260 180 2 0 {name=l143 sig_type=std_logic lab=vn}
 C {devices/lab_pin.sym} 2220 210 0 0 {name=l144 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 2260 240 2 0 {name=l145 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2260 210 2 0 {name=l146 sig_type=std_logic lab=vss}
-T {sinks off} 2280 160 0 0 0.2 0.2 {}
+T {bias core off} 2280 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2240 390 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2260 360 2 0 {name=l147 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2220 390 0 0 {name=l148 sig_type=std_logic lab=en_b}
@@ -280,3 +280,22 @@ C {sg13g2_pr/rppd.sym} 920 1110 0 0 {name=R5 w=0.5e-6 l=0.5e-6 model=rppd body=v
 C {devices/lab_pin.sym} 920 1080 0 0 {name=l165 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 920 1140 0 0 {name=l166 sig_type=std_logic lab=sense}
 T {one square into M11, where the loop bench breaks the loop} 950 1060 0 0 0.2 0.2 {}
+T {Sink bias} 2640 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 30 0 0 {name=M36 l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2700 60 2 0 {name=l167 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 2660 30 0 0 {name=l168 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 2700 0 2 0 {name=l169 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2700 30 2 0 {name=l170 sig_type=std_logic lab=vdd}
+T {4.8 uA from the bias core} 2720 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 210 0 0 {name=M37 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2700 180 2 0 {name=l171 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 2660 210 0 0 {name=l172 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 2700 240 2 0 {name=l173 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2700 210 2 0 {name=l174 sig_type=std_logic lab=vss}
+T {own diode for the sinks, so the reset kick on M4 stays out of the beta multiplier} 2720 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 390 0 0 {name=M38 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2700 360 2 0 {name=l175 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 2660 390 0 0 {name=l176 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2700 420 2 0 {name=l177 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2700 390 2 0 {name=l178 sig_type=std_logic lab=vss}
+T {sinks off} 2720 340 0 0 0.2 0.2 {}
