@@ -12,8 +12,8 @@
 * Cases
 * ------------------------------------------------------------------------------
 * ramp is the supply's rise time and enable the time at which det_en rises.
-* With enable at 0, det_en follows the supply. The search starts 32 cycles
-* (320 ns) after det_en rises, so every figure is read that long after the
+* With enable at 0, det_en follows the supply. The search starts 26 cycles
+* (260 ns) after det_en rises, so every figure is read that long after the
 * supply or det_en has arrived, and the final value 3 us later.
 
 .param ramp     = 10u
@@ -66,7 +66,7 @@ alterparam enable = 0
 reset
 tran 0.2n 13e-6 0 2n
 let arrival = 10e-6
-let t_wait = arrival + 320e-9
+let t_wait = arrival + 260e-9
 meas tran bias_wait find v(xdetector.rs) at=$&t_wait
 meas tran pedestal_wait find v(level) at=$&t_wait
 let bias = v(xdetector.rs)
@@ -94,7 +94,7 @@ alterparam enable = 0
 reset
 tran 0.2n 3.001e-6 0 2n
 let arrival = 1e-9
-let t_wait = arrival + 320e-9
+let t_wait = arrival + 260e-9
 meas tran bias_wait find v(xdetector.rs) at=$&t_wait
 meas tran pedestal_wait find v(level) at=$&t_wait
 let bias = v(xdetector.rs)
@@ -122,7 +122,7 @@ alterparam enable = 1u
 reset
 tran 0.2n 4e-6 0 2n
 let arrival = 1e-6
-let t_wait = arrival + 320e-9
+let t_wait = arrival + 260e-9
 meas tran bias_wait find v(xdetector.rs) at=$&t_wait
 meas tran pedestal_wait find v(level) at=$&t_wait
 let bias = v(xdetector.rs)

@@ -6,20 +6,20 @@
 * crux_tune that place the detector, the hold pair and the comparator ahead
 * of this body. The detector starts enabled, and each segment runs one code
 * of the search: reset with the present capacitor joined at edge 0, released
-* at 1, present held at 9.5 and read at 9.9 cycles. The last one wins, so
-* the best capacitor is reset at 11, released at 12 and held at 20.5 against
-* the same tone. A losing code's two idle cycles after its strobe are left
-* out to save simulation time, because the detector has settled on its tone
-* by then and the next code resets it.
+* at 1, present held at 5.5 and read at 5.9 cycles. The last one wins and
+* the holds swap roles, so a sixth segment takes the same tone on the best
+* capacitor, as the next code would. The strobe and decision cycle of each
+* code is kept, since the next code's reset starts from there.
 
 .param cycle    = 10n
 .param edge     = 100p
 .param start1   = {cycle}
-.param start2   = {start1 + 10*cycle}
-.param start3   = {start2 + 10*cycle}
-.param start4   = {start3 + 10*cycle}
-.param start5   = {start4 + 10*cycle}
-.param stop     = {start5 + 21*cycle}
+.param start2   = {start1 + 7*cycle}
+.param start3   = {start2 + 7*cycle}
+.param start4   = {start3 + 7*cycle}
+.param start5   = {start4 + 7*cycle}
+.param start6   = {start5 + 7*cycle}
+.param stop     = {start6 + 6*cycle}
 
 * ------------------------------------------------------------------------------
 * Tone at the drain
@@ -64,17 +64,17 @@ vreset     reset_source 0 pwl(0 0
 +                         {start3} 0 {start3+edge} {vdd} {start3+cycle} {vdd} {start3+cycle+edge} 0
 +                         {start4} 0 {start4+edge} {vdd} {start4+cycle} {vdd} {start4+cycle+edge} 0
 +                         {start5} 0 {start5+edge} {vdd} {start5+cycle} {vdd} {start5+cycle+edge} 0
-+                         {start5+11*cycle} 0 {start5+11*cycle+edge} {vdd} {start5+12*cycle} {vdd} {start5+12*cycle+edge} 0)
++                         {start6} 0 {start6+edge} {vdd} {start6+cycle} {vdd} {start6+cycle+edge} 0)
 
 vpresent   present_source 0 pwl(0 0
-+                         {start1} 0 {start1+edge} {vdd} {start1+9.5*cycle} {vdd} {start1+9.5*cycle+edge} 0
-+                         {start2} 0 {start2+edge} {vdd} {start2+9.5*cycle} {vdd} {start2+9.5*cycle+edge} 0
-+                         {start3} 0 {start3+edge} {vdd} {start3+9.5*cycle} {vdd} {start3+9.5*cycle+edge} 0
-+                         {start4} 0 {start4+edge} {vdd} {start4+9.5*cycle} {vdd} {start4+9.5*cycle+edge} 0
-+                         {start5} 0 {start5+edge} {vdd} {start5+9.5*cycle} {vdd} {start5+9.5*cycle+edge} 0)
++                         {start1} 0 {start1+edge} {vdd} {start1+5.5*cycle} {vdd} {start1+5.5*cycle+edge} 0
++                         {start2} 0 {start2+edge} {vdd} {start2+5.5*cycle} {vdd} {start2+5.5*cycle+edge} 0
++                         {start3} 0 {start3+edge} {vdd} {start3+5.5*cycle} {vdd} {start3+5.5*cycle+edge} 0
++                         {start4} 0 {start4+edge} {vdd} {start4+5.5*cycle} {vdd} {start4+5.5*cycle+edge} 0
++                         {start5} 0 {start5+edge} {vdd} {start5+5.5*cycle} {vdd} {start5+5.5*cycle+edge} 0)
 
 vbest      best_source 0  pwl(0 0
-+                         {start5+11*cycle} 0 {start5+11*cycle+edge} {vdd} {start5+20.5*cycle} {vdd} {start5+20.5*cycle+edge} 0)
++                         {start6} 0 {start6+edge} {vdd} {start6+5.5*cycle} {vdd} {start6+5.5*cycle+edge} 0)
 
 rreset     reset_source reset_in      100
 rpresent   present_source present_in  100
@@ -92,21 +92,21 @@ xdrvcmp    cmp decision vdd vss                  sg13g2_buf_2
 .save v(present) v(best) v(phase) v(quadrature)
 .tran 10p {stop} 0 10p
 
-.meas tran present1   find v(present) at={start1+9.9*cycle}
-.meas tran present2   find v(present) at={start2+9.9*cycle}
-.meas tran present3   find v(present) at={start3+9.9*cycle}
-.meas tran present4   find v(present) at={start4+9.9*cycle}
-.meas tran present5   find v(present) at={start5+9.9*cycle}
-.meas tran best5      find v(best)    at={start5+20.9*cycle}
+.meas tran present1   find v(present) at={start1+5.9*cycle}
+.meas tran present2   find v(present) at={start2+5.9*cycle}
+.meas tran present3   find v(present) at={start3+5.9*cycle}
+.meas tran present4   find v(present) at={start4+5.9*cycle}
+.meas tran present5   find v(present) at={start5+5.9*cycle}
+.meas tran best5      find v(best)    at={start6+5.9*cycle}
 
 * Drain amplitude at the tone, 2/T times the magnitude of the two integrals
-.meas tran phase1      integ v(phase)      from={start1+5.4*cycle} to={start1+9.4*cycle}
-.meas tran quadrature1 integ v(quadrature) from={start1+5.4*cycle} to={start1+9.4*cycle}
-.meas tran phase2      integ v(phase)      from={start2+5.4*cycle} to={start2+9.4*cycle}
-.meas tran quadrature2 integ v(quadrature) from={start2+5.4*cycle} to={start2+9.4*cycle}
-.meas tran phase3      integ v(phase)      from={start3+5.4*cycle} to={start3+9.4*cycle}
-.meas tran quadrature3 integ v(quadrature) from={start3+5.4*cycle} to={start3+9.4*cycle}
-.meas tran phase4      integ v(phase)      from={start4+5.4*cycle} to={start4+9.4*cycle}
-.meas tran quadrature4 integ v(quadrature) from={start4+5.4*cycle} to={start4+9.4*cycle}
-.meas tran phase5      integ v(phase)      from={start5+5.4*cycle} to={start5+9.4*cycle}
-.meas tran quadrature5 integ v(quadrature) from={start5+5.4*cycle} to={start5+9.4*cycle}
+.meas tran phase1      integ v(phase)      from={start1+1.4*cycle} to={start1+5.4*cycle}
+.meas tran quadrature1 integ v(quadrature) from={start1+1.4*cycle} to={start1+5.4*cycle}
+.meas tran phase2      integ v(phase)      from={start2+1.4*cycle} to={start2+5.4*cycle}
+.meas tran quadrature2 integ v(quadrature) from={start2+1.4*cycle} to={start2+5.4*cycle}
+.meas tran phase3      integ v(phase)      from={start3+1.4*cycle} to={start3+5.4*cycle}
+.meas tran quadrature3 integ v(quadrature) from={start3+1.4*cycle} to={start3+5.4*cycle}
+.meas tran phase4      integ v(phase)      from={start4+1.4*cycle} to={start4+5.4*cycle}
+.meas tran quadrature4 integ v(quadrature) from={start4+1.4*cycle} to={start4+5.4*cycle}
+.meas tran phase5      integ v(phase)      from={start5+1.4*cycle} to={start5+5.4*cycle}
+.meas tran quadrature5 integ v(quadrature) from={start5+1.4*cycle} to={start5+5.4*cycle}

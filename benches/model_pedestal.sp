@@ -6,14 +6,14 @@
 * the detector, the hold pair and the comparator ahead of this body. One
 * code of the search runs with no tone, the drain fed through the same tank
 * as in model_detector.sp: reset with the present capacitor joined at edge
-* 0, released at 1, present held at 9.5 and read at 9.9 cycles. With no tone
+* 0, released at 1, present held at 5.5 and read at 5.9 cycles. With no tone
 * the largest step can be 200 ps: at 10 ps the pedestal moved by less than
 * 1 uV at tt.
 
 .param cycle    = 10n
 .param edge     = 100p
 .param start    = {cycle}
-.param stop     = {start + 10*cycle}
+.param stop     = {start + 6*cycle}
 
 vdd        vdd 0          {vdd}
 vvss       vss 0          0
@@ -30,7 +30,7 @@ rdeten     vdd det_en_in      100
 xdrven     detector_enable det_en_in vdd vss     sg13g2_buf_2
 
 vreset     reset_source 0   pwl(0 0 {start} 0 {start+edge} {vdd} {start+cycle} {vdd} {start+cycle+edge} 0)
-vpresent   present_source 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+9.5*cycle} {vdd} {start+9.5*cycle+edge} 0)
+vpresent   present_source 0 pwl(0 0 {start} 0 {start+edge} {vdd} {start+5.5*cycle} {vdd} {start+5.5*cycle+edge} 0)
 rbest      best_in 0        100
 
 rreset     reset_source reset_in      100
@@ -48,4 +48,4 @@ xdrvcmp    cmp decision vdd vss                  sg13g2_buf_2
 .save v(present)
 .tran 10p {stop} 0 200p
 
-.meas tran pedestal   find v(present) at={start+9.9*cycle}
+.meas tran pedestal   find v(present) at={start+5.9*cycle}
