@@ -80,9 +80,8 @@ def calibration_curves():
     levels.plot(microseconds, wave["level"] * 1e3, linewidth=0.6, label="detector")
     levels.plot(microseconds, wave["present"] * 1e3, linewidth=1.0, label="present")
     levels.plot(microseconds, wave["best"] * 1e3, linewidth=1.0, label="best")
-    # The reset pulses that the tracking capacitors follow reach about 600 mV,
-    # so the axis stops above the held levels.
-    levels.set_ylim(0, 1.3e3 * np.percentile(wave["best"], 90))
+    # The axis holds the whole kickback of each strobe on the holds
+    levels.set_ylim(0, 1.05e3 * max(np.max(wave["present"]), np.max(wave["best"])))
     levels.set_ylabel("level (mV)")
     levels.legend(fontsize=7)
     controls.step(microseconds, code, where="post", label="code")

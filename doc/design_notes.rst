@@ -849,6 +849,72 @@ samples, so the sizes stay as section 1.51 chose them, and the row is
 listed as an open item until the calibration range is reworked (comparator
 offset storage and the LSB).
 
+1.58 Search too slow for the whole-circuit transient
+----------------------------------------------------
+
+The first search spent 12 cycles on a losing code, 21 on a winning one
+(the best capacitor measured the level a second time) and 32 cycles of
+wait, 1.8 us in all at tt. Every whole-circuit transient simulated all of
+it, at 1800 to 1920 CPU seconds with the full device capacitance. The two
+hold capacitors now swap roles: a role bit in cal_search says which one
+holds the best level, each code is measured on the other one, and a win
+toggles the bit, so cmp XOR role is the win. Each code takes seven cycles
+(hold opening at 5.5, strobe at 6, decision and next code at 7), and the
+wait is 26 cycles, which leaves the gate bias at 99.2% of its final value
+at ss_hot. The search takes 89 cycles from the reset release, and done
+came 883 ns after it at every corner. With the first detector, ``signoff
+sim signoff/crux_tune.toml calibration`` on the search of 0cf2cb8 gave
+transients of 855 s (tt), 913 s (ss_hot), 904 s (ss_cold) and 932 s
+(ff_cold) of CPU time, half of before. The found code matched the AC best
+code at tt, ff_cold and in the five mismatch samples at tt, and lay one
+code below it at ss_hot and ss_cold, where the 45 ns settle of the first
+detector let the 15 mV supply step between codes move odd codes by up to
+2.3 mV (section 1.59 fixes this). With the role swap the comparator's
+offset favours a code held on present and works against one held on best,
+so an offset can move the result to either side of the peak, and the
+model's search follows the same rule.
+
+1.59 Detector too slow for a five-cycle hold
+--------------------------------------------
+
+With the hold opening 45 ns after the reset release, the first detector's
+held level still lay 3.8 mV below its final value at tt, and at ss_hot a
+code after a higher tone or no tone moved by a further 0.9 mV (r3_held_error
+2.37 mV against 1.5 mV). The hold pair was not the cause. The follower
+charges only at the crests, so its 4.7 uA discharge on 1.3 pF settled with
+a time constant of about 13 ns. The reset drove the sink into triode, and
+its gate charge kicked the beta multiplier, which took about 25 ns to
+recover. The clamp supply loop reached unity gain at only 10.6 MHz, so the
+charge that the valley clamp draws when the tone changes disturbed vhi for
+tens of nanoseconds. The discharge and the bleed are now 9.4 and 2.4 uA,
+the follower and clamp are widened to stay in weak inversion, the sinks take
+their bias from a diode of their own so that a reset kick recovers in about
+4 ns, and the clamp amplifier runs at twice its current (20.8 MHz and 63
+degrees at tt). The enabled current rose from 30 to 63 uA at tt, and the
+off current stays under 0.3 uA. At the five-cycle hold, det_hold
+(schematic) gives r3_held_error 0.004 to 0.070 mV, s3_best_error 0.07 to
+0.35 mV, s1_supply_shift 0.16 to 0.84 mV and settle_error_mv at most
+0.024 mV over the five corners, and the held step per 2 mV of tone lies
+within 4.1% of the first detector at 85 ns.
+
+1.60 Busy supply rang on the bondwires
+--------------------------------------
+
+The IP had no decoupling of its own: an AC run of the analog top gave 0.9
+to 2.7 pF between vdd and vss over the codes at 100 MHz. Behind 1 nH
+bondwires on vdd and vss, the baseband's 5 mA pulses rang the supply by 81
+to 87 mV near 2.6 GHz. Because the drain rides on vdd behind Ld, the ringing
+reached the detector's input as signal, and the held difference of two
+equal tones moved by 1.08 to 1.27 mV (det_busy, schematic, first detector)
+against the 0.5 mV of row busy_supply_error. With the tone kept off the
+supply's bounce the error fell to 0.2 mV, which placed the path. supply_decap
+now puts 203 pF of inverted thin gate between vdd and vss behind 3.2 ohm of
+rsil, near the square root of L over C of the 2 nH loop, so the ringing is
+damped within a cycle. An undamped 100 pF did not help (1.51 mV). With it,
+det_busy gave 0.316 mV at tt and 0.336 mV at ff_cold (first detector), with
+the supply's droop down to 14 to 16 mV. The capacitor leaks 6.4 uA of gate
+current at tt.
+
 2 Simulation cost
 =================
 

@@ -314,3 +314,90 @@ named in the last column are in ``signoff/crux_tune.toml`` or
        the datasheet states what the chip around the IP must provide.
      - layout script (the covered box is printed by ``make layout``);
        datasheet, section on layout
+
+4 Calibration range, busy supply and search time
+=================================================
+
+The review of the whole IP also read the calibration as a phone would use
+it, and a later reading of the plan checked its levers by hand. The table
+below gives each finding with its fix and cover. Items still open are in
+``signoff/pending`` under the names given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K2
+     - The calibration was shown at -30 dBm only. The deciding difference
+       falls about as the amplitude to the power 1.9, so the weak end of a
+       3 dB tolerance fails the margin rule.
+     - serious
+     - The whole circuit runs at -33 dBm at ss_hot and at -27 dBm at ss_cold
+       in sign-off, and at every corner by ``make tone-range``. Offset
+       storage and the model's search over the range are not built.
+     - rows ``k2_weak_code`` and ``k2_strong_code``; open items
+       ``k2_offset_storage``, ``k2_weak_margin_row`` and
+       ``k2_model_tone_rows``
+   * - K3
+     - The spikes on the holds at each strobe are the comparator's
+       kickback, and the datasheet called them reset pulses.
+     - moderate
+     - The datasheet names the kickback. Designing it for the whole range of
+       held levels is not built.
+     - datasheet, section 5; open item ``k3_strong_end``
+   * - K4
+     - The systematic budget left out supply coupling, and no bench had a
+       busy supply.
+     - serious
+     - det_busy runs the detector, hold and comparator behind the package
+       with the baseband's pulses at ten phases, and the whole circuit runs
+       with them at tt. A damped 203 pF decoupling was added (design notes,
+       section 1.60).
+     - rows ``busy_supply_error`` and ``k4_busy_code``; open item
+       ``systematic_budget_row``
+   * - K5
+     - The comparator's rows were measured at 0.2 V common mode, below the
+       held levels.
+     - moderate
+     - Every calibration run sweeps the comparator's common mode from its
+       highest held level and prints the headroom to the highest level that
+       still decides 2 mV. The offset and decision-time rows at that level
+       are not built.
+     - row ``k5_comparator_headroom``; open item ``k5_comparator_rows``
+   * - T1
+     - CI took 56 to 90 minutes, with ten transients of 1800 to 1920 CPU
+       seconds once the core carried its full capacitance.
+     - serious
+     - The search with swapping holds (89 cycles, done 883 ns after the
+       reset release), a detector that settles in five cycles, and the
+       comparator fault aimed at det_hold instead of 25 model runs.
+     - rows ``t1_done_time``, ``s4_settle_error`` and the stretch row
+       ``c6_transient_cpu``; open items ``ci_30_minutes`` and
+       ``model_run_60s``
+   * - Q1
+     - The first sequence could not meet 1 us.
+     - serious
+     - Seven cycles a code and a role bit (design notes, section 1.58).
+     - row ``t1_done_time``; logic bench ``logic_bench``
+   * - Q2
+     - Sixteen transients would not fit 30 minutes of CI.
+     - serious
+     - CI holds thirteen (the ten locked, the busy supply at tt and the two
+       tone ends); the others run by ``make tone-range``.
+     - open item ``ci_30_minutes``
+   * - Q3
+     - Each tone-range lever breaks another row.
+     - serious
+     - Offset storage first, checked on the model. Not built.
+     - open items ``k2_offset_storage`` and ``k2_weak_margin_row``
+   * - Q4
+     - The baseband's edges can fall on the hold edges.
+     - serious
+     - det_busy steps the baseband's phase over the cycle in 1 ns steps, and
+       the whole-circuit run puts the pulses across the falling edges.
+     - row ``busy_supply_error`` at every corner; row ``k4_busy_code``

@@ -95,8 +95,10 @@ SIGNOFF OPEN means that every failure is on the list of open items in
 The main job builds the netlists and the logic and runs the calibration of
 the whole circuit once, at the typical corner and without mismatch samples,
 on one core. It prints the code found, the gain of every code and the supply
-power. On commit d11c6da, `make calibrate` took 27.5 minutes of wall time on
-one core (1620 s of CPU time) and found code 3, the AC best code, at 7.46 mW.
+power. With the search of 89 cycles, the whole-circuit transient at tt took
+855 s of CPU time on one core (search of commit 0cf2cb8) and found code 3,
+the AC best code, at 7.46 mW. On commit d11c6da, with the first search,
+`make calibrate` took 27.5 minutes of wall time.
 
 ```
 make calibrate
@@ -131,6 +133,7 @@ notes. Other targets outside CI are listed in the following table.
 | `make touchstone` | S-parameters after calibration at each corner, `build/touchstone/*.s2p` |
 | `make datasheet` | the datasheet's curves in `doc/figures` (`doc/curves.py`, `layout/picture.py`) |
 | `make level-tables` | the logic testbench's level tables, `tests/cases/levels.txt` |
+| `make tone-range` | the calibration at -33 and -27 dBm at every corner, and with the busy supply at ss_hot, into `build/tone_range` |
 
 `make touchstone` and `make datasheet` write their files even when a row
 misses, and then list the rows that missed. They fail when signoff cannot run
