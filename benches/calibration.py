@@ -17,7 +17,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from crux_measure import MeasurementError, calibration, ngspice_data  # noqa: E402
+from crux_measure import MeasurementError, calibration, codes, ngspice_data  # noqa: E402
 
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
@@ -106,6 +106,18 @@ def busy(text):
     return text
 
 
+def busy_ac(text):
+    """The AC check behind the same package, quiet, so that its best code is the packaged circuit's."""
+    lines = {r"(?m)^vsupply\s+vdd_pin 0\s+(\S+)$":
+                 "vsupply    ball 0             \\1\nxpackage   ball vdd_pin vss_pin busy_package peak=0",
+             r"(?m)^(\+ cmp_clk cmp vdd_pin) 0 (crux_tune)$": r"\1 vss_pin \2"}
+    for pattern, replacement in lines.items():
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            fail(f"the AC deck has {count} lines matching {pattern}, not one")
+    return text
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tone-dbm", type=float, default=-30.0)
@@ -137,11 +149,19 @@ def main():
         fail(f"the comparator range run printed {sorted(ranges)}, not its two figures; see {folder / 'range.log'}")
 
     # AC over the eight codes
-    log, _ = simulate(folder, "ac", body("calibration_ac.sp"), [folder / "crux_tune.spice"])
+    ac = body("calibration_ac.sp")
+    if options.busy:
+        ac = busy_ac(ac)
+    log, _ = simulate(folder, "ac", ac, [folder / "crux_tune.spice"] + includes[2:])
     rows = {state: [line.split()[1:] for line in log.split("\n") if line.startswith(f"ac_row_{state} ")] for state in (0, 1)}
     gain, drain_off = calibration.ac_rows(rows[0])
     _, drain_on = calibration.ac_rows(rows[1])
-    sweep = calibration.ac_figures(gain, drain_off, drain_on, search["held_mv"])
+    if options.busy:
+        # The pulses move the held levels of alternate codes by about 10 mV
+        # at tt, so no detector slope is fitted and only the code is judged.
+        sweep = {"ac_best_code": codes.best_code(gain)}
+    else:
+        sweep = calibration.ac_figures(gain, drain_off, drain_on, search["held_mv"])
 
     held = search.pop("held_mv")
     figures = search | sweep | ranges

@@ -280,6 +280,12 @@ The chip around rf_core must provide the following:
 - An ESD review of M1's gate. The gate sits behind the 4 pF DC block, which
   couples about 90% of the pad's excursion onto it, and only the pad's
   diodes limit that excursion.
+- A low-inductance ground for the amplifier. The source coil Ls returns
+  through vss, and the tank behind Ld through vdd. Behind a shared 1 nH
+  bondwire on each, S21 at 3.55 GHz falls from 14.5 to 10.7 dB at tt with
+  the AC best code moving from 3 to 1 (design notes, section 1.60), so vss
+  must reach the package ground through several parallel down-bonds or an
+  exposed pad, and vdd must be bypassed on the chip at 3.5 GHz.
 
 8 Logic
 =======

@@ -915,6 +915,23 @@ det_busy gave 0.316 mV at tt and 0.336 mV at ff_cold (first detector), with
 the supply's droop down to 14 to 16 mV. The capacitor leaks 6.4 uA of gate
 current at tt.
 
+With the five-cycle detector of section 1.59 the same bench gives 0.40 to
+0.47 mV at tt, ss_hot and ss_cold but 0.67 mV at ff_hot, worst when a pulse
+straddles the hold edge. A larger capacitor (305 pF behind 2.7 ohm) gave
+0.60 mV at ff_hot and 0.47 mV at tt, so the rest comes through the faster
+detector's own response to the supply at the hold edge, and the row is open.
+
+The whole circuit with the package and the pulses (calibration_busy, tt,
+``signoff sim`` on a02026f) found code 1. Behind the package the 1 nH on
+vss adds to Ls in the source's return and the 1 nH on vdd lies behind Ld,
+so even with no pulses S21 at 3.55 GHz falls from 14.5 to 10.7 dB and the
+AC best code moves from 3 to 1. The bench's AC check therefore runs behind
+the same package, and its best code is 1. The pulses moved the held levels
+of alternate codes by about 10 mV, so no detector slope is fitted in that
+run. The amplifier's ground must reach the package ground through far less
+than a shared 1 nH bondwire, which the datasheet states among the
+integration needs.
+
 2 Simulation cost
 =================
 
