@@ -196,13 +196,49 @@ ff_cold    1.04 mV              0.30 mV              0 in 1000     0.000 dB
 Every seed ended on the AC best code, so no seed lost any
 S21. The record comes from the model, not from the transistors.
 
-The calibration transient at tt is shown below (``signoff sim
-signoff/crux_tune.toml calibration --corner tt`` on commit dc8f8d0, drawn by
-``make datasheet``). The spikes on the hold
-capacitors are the detector's reset pulses, which they track while their
-switches are closed.
+The calibration transient at tt is shown below (the calibration bench at tt
+in the CI run of commit 49f15d5, drawn by ``doc/curves.py``). At each strobe the comparator's tail swings from 0 to
+the supply and its input gates kick both hold capacitors up by 260 to 295 mV
+(ss_hot) for the 5 ns of the strobe. When the strobe falls the two levels
+return to within 38 to 90 uV of where they were, both by the same amount
+within 1.1 uV (``signoff sim signoff/crux_tune.toml calibration --corner
+ss_hot`` on the search of 0cf2cb8 with the first detector).
 
 .. image:: figures/calibration_tt.png
+
+5.4 Tone range and busy supply
+------------------------------
+
+The calibration tone's available power may lie anywhere from -33 to -27 dBm
+(-30 dBm with 3 dB either way for the tone source, the board and the coils).
+Sign-off runs the whole circuit at -33 dBm at ss_hot and at -27 dBm at
+ss_cold, and ``make tone-range`` runs both ends at every corner. The
+following table lists the code error and the deciding difference of the runs
+made so far (``signoff sim`` on the search and detector of commit a02026f,
+extracted core). The ss_hot entry at -33 dBm and the ss_cold entry at
+-27 dBm come from the CI run of 49f15d5.
+
+=========  ===========================  ===========================
+Corner     -33 dBm                      -27 dBm
+=========  ===========================  ===========================
+tt         0 LSB, 4.01 mV               0 LSB, 10.39 mV
+ss_hot     1 LSB, 3.78 mV (sign-off)    1 LSB, 10.11 mV
+ss_cold    1 LSB, 4.92 mV               1 LSB, 11.91 mV (sign-off)
+ff_hot     0 LSB, 3.09 mV               0 LSB, 8.15 mV
+ff_cold    0 LSB, 7.28 mV               0 LSB, 15.69 mV
+=========  ===========================  ===========================
+
+The search stays within 1 LSB at both ends, but the deciding difference at
+-33 dBm lies well below the 7.5 mV that the margin rule asks, so the weak
+end holds today only while the comparator's offset and the systematic
+errors stay small. The held levels at -27 dBm reach 0.32 V at tt, and the
+comparator still decides a 2 mV difference 800 mV above them.
+
+With the supply through 1 nH bondwires and the baseband's 5 mA pulses at
+100 MHz on the shared pads, the held difference of two equal tones moves by
+0.40 to 0.67 mV over the corners (det_busy, CI run of 49f15d5), above the
+0.5 mV of its row at tt, ff_hot and ff_cold, and the whole circuit at tt
+settles on the AC best code of the packaged circuit.
 
 6 Model
 =======

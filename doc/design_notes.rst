@@ -869,7 +869,12 @@ transients of 855 s (tt), 913 s (ss_hot), 904 s (ss_cold) and 932 s
 code at tt, ff_cold and in the five mismatch samples at tt, and lay one
 code below it at ss_hot and ss_cold, where the 45 ns settle of the first
 detector let the 15 mV supply step between codes move odd codes by up to
-2.3 mV (section 1.59 fixes this). With the role swap the comparator's
+2.3 mV. With the detector of section 1.59, the CI run of 49f15d5 found the
+AC best code at tt, ff_hot and ff_cold and one code below it at ss_hot and
+ss_cold, where the codes 1 and 2 lie within 0.2 dB of each other, and
+within 1 LSB in the five mismatch samples (two of them 1 LSB off). Its
+transients took 1096 to 1111 CPU seconds on a machine that also ran other
+simulations, and done came 883 ns after the reset release at every corner. With the role swap the comparator's
 offset favours a code held on present and works against one held on best,
 so an offset can move the result to either side of the peak, and the
 model's search follows the same rule.
@@ -915,9 +920,9 @@ det_busy gave 0.316 mV at tt and 0.336 mV at ff_cold (first detector), with
 the supply's droop down to 14 to 16 mV. The capacitor leaks 6.4 uA of gate
 current at tt.
 
-With the five-cycle detector of section 1.59 the same bench gives 0.40 to
-0.47 mV at tt, ss_hot and ss_cold but 0.67 mV at ff_hot, worst when a pulse
-straddles the hold edge. A larger capacitor (305 pF behind 2.7 ohm) gave
+With the five-cycle detector of section 1.59 the same bench gives 0.54 mV
+at tt, 0.47 at ss_hot, 0.40 at ss_cold, 0.67 at ff_hot and 0.58 at ff_cold
+(CI run of 49f15d5), worst when a pulse straddles the hold edge. A larger capacitor (305 pF behind 2.7 ohm) gave
 0.60 mV at ff_hot and 0.47 mV at tt, so the rest comes through the faster
 detector's own response to the supply at the hold edge, and the row is open.
 
@@ -1037,6 +1042,13 @@ section 1.50), the whole-circuit transient takes 1797 to 1920 CPU seconds
 CI run of the landing of commit cb922a1 (the circuit of 8ebc804 with a README
 change) passed in 5417 s (90.3 minutes) of wall time on 8 cores, three times
 the 30 minutes aimed at. That run's per-bench CPU times were not kept.
+
+With the search of 89 cycles, the five-cycle detector, the tone ends and the
+busy supply (thirteen whole-circuit transients and five det_busy runs), the
+fresh-clone CI run of 49f15d5 passed in 5789 s (96.5 minutes): spec 4666 s,
+faults 1035 s and the drawn core's configuration under a minute. Four other
+simulations ran beside it for its first 45 minutes, and its transients took
+1096 to 1169 CPU seconds each against 855 to 932 s when run alone.
 
 2.4 Where the transient's time goes
 -----------------------------------

@@ -34,7 +34,12 @@ worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold. The
 stretch targets are printed by `signoff run` as stretch rows and gate
 nothing. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 That run met every locked row; the two own rows of `signoff/pending`
-(c1_s11_gate30 and c5_deciding_margin) are missed and listed there.
+(c1_s11_gate30 and c5_deciding_margin) are missed and listed there. The
+tables in `doc/characteristics.rst` come from the later CI run of commit
+49f15d5, with the search of 89 cycles, the five-cycle detector and the
+supply decoupling. That run also met every locked row. The calibration
+ended on the AC best code at tt, ff_hot and ff_cold and one code below it
+at ss_hot and ss_cold.
 
 | Row | Limit (target) | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -114,8 +119,9 @@ bash .ci/run
 
 On 8 cores the whole check took 65.5 minutes on commit ee215eb, 57.6
 minutes on commit af87b24 and, with the full device capacitance of the
-extracted core, 90.3 minutes on commit cb922a1, against the 30 minutes aimed
-at (design notes, section 2.3). Both commands install what they need (the Python packages
+extracted core, 90.3 minutes on commit cb922a1 and 96.5 minutes on commit
+49f15d5 (with three more whole-circuit runs and other simulations beside it),
+against the 30 minutes aimed at (design notes, section 2.3). Both commands install what they need (the Python packages
 pinned in `requirements.txt`). ngspice, xschem, Icarus Verilog, Magic,
 Netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT` come with the
 machine.
