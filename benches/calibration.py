@@ -88,6 +88,15 @@ def tone(text, dbm):
     return line.sub(f".param tone_volts = {volts:.6g}", text)
 
 
+def rewrite(text, lines, deck):
+    """Each pattern replaced on exactly one line of the deck."""
+    for pattern, replacement in lines.items():
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            fail(f"the {deck} deck has {count} lines matching {pattern}, not one")
+    return text
+
+
 def busy(text):
     """The transient with vdd and vss through the package, and the baseband's pulses on them.
 
@@ -99,11 +108,7 @@ def busy(text):
              r"(?m)^rsupply\s+supply_step_node vdd_pin \S+$":
                  "xpackage   supply_step_node vdd_pin vss_pin busy_package phase=9.5n",
              r"(?m)^(xtop\s.*\svdd_pin) 0 (crux_tune_top)$": r"\1 vss_pin \2"}
-    for pattern, replacement in lines.items():
-        text, count = re.subn(pattern, replacement, text)
-        if count != 1:
-            fail(f"the transient deck has {count} lines matching {pattern}, not one")
-    return text
+    return rewrite(text, lines, "transient")
 
 
 def busy_ac(text):
@@ -111,11 +116,7 @@ def busy_ac(text):
     lines = {r"(?m)^vsupply\s+vdd_pin 0\s+(\S+)$":
                  "vsupply    ball 0             \\1\nxpackage   ball vdd_pin vss_pin busy_package peak=0",
              r"(?m)^(\+ cmp_clk cmp vdd_pin) 0 (crux_tune)$": r"\1 vss_pin \2"}
-    for pattern, replacement in lines.items():
-        text, count = re.subn(pattern, replacement, text)
-        if count != 1:
-            fail(f"the AC deck has {count} lines matching {pattern}, not one")
-    return text
+    return rewrite(text, lines, "AC")
 
 
 def main():
