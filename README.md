@@ -101,7 +101,9 @@ The main job builds the netlists and the logic and runs the calibration of
 the whole circuit once, at the typical corner and without mismatch samples,
 on one core. It prints the code found, the gain of every code and the supply
 power. With the search of 89 cycles, the whole-circuit transient at tt took
-855 s of CPU time on one core (search of commit 0cf2cb8) and found code 3,
+855 s of CPU time on one core (the search of commit 0cf2cb8 with the first
+detector, extracted core, `signoff sim ... calibration --corner tt`) and
+found code 3,
 the AC best code, at 7.46 mW. On commit d11c6da, with the first search,
 `make calibrate` took 27.5 minutes of wall time.
 
