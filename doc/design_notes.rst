@@ -1092,12 +1092,40 @@ was rerun with one setting changed at a time. The table below lists them.
      - 
      - 205 s against 209 s
      - no gain
+   * - vntol 1e-5 and abstol 1e-10
+     - 22,625
+     - 8,658
+     - 146 s against 127 s
+     - no gain (the machine was loaded)
+   * - reltol 3e-4
+     - 15,516
+     - 5,431
+     - 105 s against 127 s
+     - 1.2 times faster
+   * - reltol 1e-3
+     - 11,081
+     - 1,801
+     - 67 s against 127 s
+     - 1.9 times faster, but the levels move (below)
 
 The matrix work is under 5% of the run. The time goes into evaluating the
 kit's PSP devices at each Newton iteration (about 1 ms for the whole circuit)
 at about 2.4 iterations a point, and the tone at 3.55 GHz sets the number of
 points. The lever is the simulated time, which the faster search of section
 1.58 halves.
+
+The last three rows were rerun on the deck of the CI run of 49f15d5 with
+the five-cycle detector, beside other simulations. Only reltol moves the
+count, so the rejected points are Newton's, at the tone's crests. The whole
+transient at reltol 1e-3 (``signoff sim signoff/crux_tune.toml calibration``
+at tt and ss_hot, extracted core, deck option added on a copy) took 610 CPU
+seconds at both corners, but the held levels fell by up to 6.5 mV against
+the run at 1e-4 (236.1 to 229.6 mV at code 3 at tt), and the search ended on
+code 2 at tt instead of the AC best code 3, with a deciding difference of
+4.26 mV against 6.65 mV. The level steps must stay within 0.2 mV of the run
+at 1e-4, so the option was not taken. This is the third recorded attempt on
+the transient's cost, after the faster search and the solver settings
+above, and the transient stays at 855 to 1169 CPU seconds.
 
 3 What sets the input resistance
 ================================
