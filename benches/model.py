@@ -16,6 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from crux_measure import MeasurementError, codes, noise, sparameters  # noqa: E402
+from crux_measure.calibration import ac_figures  # noqa: E402
 from crux_model import ModelError, netlist, ngspice  # noqa: E402
 from crux_model.detector import DetectorTable, table_amplitudes  # noqa: E402
 from crux_model.lna import RF_PORTS, amplifier, drain_admittance, drain_amplitude, gain_and_noise, parallel_tank  # noqa: E402
@@ -26,6 +27,38 @@ STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs
 BAND = np.linspace(3.3e9, 3.8e9, 11)
 CENTRE = 5
 TONE_DBM = -30.0
+TONES_DBM = (-36.0, -33.0, -30.0, -27.0, -24.0)
+TABLE_COUNT = 6
+COMPARATOR_INPUTS = ("inp", "inn")
+
+
+def tone_name(dbm):
+    """Prefix of a tone's figures, m33 for -33 dBm."""
+    return f"{'m' if dbm < 0 else 'p'}{abs(dbm):.0f}"
+
+
+def tank_step(circuits):
+    """Mean step of the tank's resonance from one code to the next, as a share of its frequency.
+
+    Each resonance is where the drain's susceptance crosses zero in the band,
+    and only neighbours that both resonate in the band count.
+    """
+    found = []
+    for circuit in circuits:
+        susceptance = np.imag(drain_admittance(circuit))
+        crossings = np.flatnonzero(np.sign(susceptance[:-1]) != np.sign(susceptance[1:]))
+        if len(crossings) != 1:
+            found.append(np.nan)
+            continue
+        low = crossings[0]
+        share = susceptance[low] / (susceptance[low] - susceptance[low + 1])
+        found.append(BAND[low] + share * (BAND[low + 1] - BAND[low]))
+    found = np.array(found)
+    steps = (found[:-1] - found[1:]) / found[:-1]
+    steps = steps[np.isfinite(steps)]
+    if steps.size == 0:
+        raise ModelError("no two neighbouring codes resonate inside the band")
+    return float(np.mean(steps))
 
 
 def fail(message):
@@ -146,15 +179,24 @@ def main():
     loads = [(band_matrix(folder / f"model_loads_{state}.txt", "y", 4), band_matrix(folder / f"model_loads_{state}.txt", "cy", 4))
              for state in (0, 1)]
 
-    # Gain, match and noise after calibration, and the drain during the
-    # search, with the detector's small-signal admittance at bias
-    model_networks, model_nf, drain = [], [], []
+    # Gain, match and noise after calibration, and the drain at each tone,
+    # detector off and with its small-signal admittance at bias
+    model_networks, model_nf, searching = [], [], []
+    drain_off = {tone: [] for tone in TONES_DBM}
+    drain_on = {tone: [] for tone in TONES_DBM}
     for code in range(CODES):
-        network, figure = gain_and_noise(amplifier(BAND, core[code], loads[0], coil, kelvin))
+        after = amplifier(BAND, core[code], loads[0], coil, kelvin)
+        network, figure = gain_and_noise(after)
         model_networks.append(network)
         model_nf.append(figure[CENTRE])
-        drain.append(drain_amplitude(amplifier(BAND, core[code], loads[1], coil, kelvin), TONE_DBM)[CENTRE])
-    drain = np.array(drain)
+        searching.append(amplifier(BAND, core[code], loads[1], coil, kelvin))
+        for circuit, drains in ((after, drain_off), (searching[-1], drain_on)):
+            for tone in TONES_DBM:
+                drains[tone].append(drain_amplitude(circuit, tone)[CENTRE])
+    lsb = tank_step(searching)
+    drain_off = {tone: np.array(values) for tone, values in drain_off.items()}
+    drain_on = {tone: np.array(values) for tone, values in drain_on.items()}
+    drain = drain_on[TONE_DBM]
 
     # Transistors
     networks, transistor_nf = reference(decks, folder, top_path)
@@ -173,40 +215,63 @@ def main():
     # detector's small-signal load, the same amplitude as the model's drain
     # per code, so the detector's heavier load at its crests is inside the
     # table. The amplitude measured in the run is printed as table_drop, how
-    # far below the key it falls. The amplitude nearest the strongest code
-    # runs last, so the best capacitor is taken at the level that matters
-    # and after a falling step.
+    # far below the key it falls. The table spans every code at every tone
+    # and runs from the lowest amplitude up, because a code held after a
+    # tone twice as strong came out 0.7 mV high at tt. The best capacitor
+    # takes the amplitude nearest the strongest code at -30 dBm in the
+    # segment after the present one, as the next code would after a win.
     strongest = int(np.argmax(drain))
     source = drain_admittance(amplifier(BAND, core[strongest], loads[0], coil, kelvin))[CENTRE]
     loaded = drain_admittance(amplifier(BAND, core[strongest], loads[1], coil, kelvin))[CENTRE]
     tank_r, tank_l, tank_c = parallel_tank(source, BAND[CENTRE], drain_coil["inductance"])
     tank = [f".param drain_dc = {drain_dc:.6g}", f".param tank_r = {tank_r:.6g}",
             f".param tank_l = {tank_l:.6g}", f".param tank_c = {tank_c:.6g}"]
-    currents = np.array([float(f"{value:.6g}") for value in table_amplitudes(drain) * abs(loaded)])
+    spanned = np.concatenate([drain_on[tone] for tone in TONES_DBM])
+    currents = np.array([float(f"{value:.6g}") for value in table_amplitudes(spanned, TABLE_COUNT) * abs(loaded)])
     amplitudes = currents / abs(loaded)
     last = int(np.argmin(np.abs(amplitudes - drain.max())))
-    order = [index for index in range(len(amplitudes)) if index != last] + [last]
-    cells = [netlist.instance_of(top, "peak_detector"), netlist.instance_of(top, "hold_pair"),
-             netlist.instance_of(top, "strongarm")]
-    log = decks.run("model_pedestal", tank + cells)
-    pedestal = ngspice.measures(log, ["pedestal"])["pedestal"]
-    log = decks.run("model_detector", tank + [f".param current{step + 1} = {currents[index]:.6g}"
-                                              for step, index in enumerate(order)] + cells)
-    names = [f"{kind}{step}" for kind in ("present", "phase", "quadrature") for step in range(1, 6)]
-    held = ngspice.measures(log, [*names, "best5"])
+    order = list(range(len(amplitudes)))
+    order.insert(last + 1, last)
+    on_present = [0 if step == last + 1 else 1 for step in range(len(order))]
+    cells_text = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    placed = [netlist.instance_of(top, "peak_detector"), netlist.instance_of(top, "hold_pair")]
+    comparator = netlist.instance_of(top, "strongarm")
+    _, inner = netlist.input_load(cells_text, "strongarm", COMPARATOR_INPUTS)
+    label = netlist.instance(comparator)[0]
+    idle_names = [f"idle_{net}" for net in inner]
+    log = decks.run("model_pedestal", tank + placed + [comparator] +
+                    [f".meas tran {name} find v({label}.{net}) at={{start+5.9*cycle}}" for name, net in zip(idle_names, inner)])
+    quiet = ngspice.measures(log, ["pedestal", *idle_names])
+    pedestal = quiet["pedestal"]
+    idle = {net: quiet[name] for name, net in zip(idle_names, inner)}
+    input_load = netlist.placed_load(cells_text, "strongarm", COMPARATOR_INPUTS, comparator, idle)
+    segments = [f".param current{step + 1} = {currents[index]:.6g}" for step, index in enumerate(order)]
+    segments += [f".param on_present{step + 1} = {flag}" for step, flag in enumerate(on_present)]
+    log = decks.run("model_detector", tank + segments + placed + input_load)
+    names = [f"{kind}{step}" for kind in ("present", "best", "phase", "quadrature") for step in range(1, len(order) + 1)]
+    held = ngspice.measures(log, names)
     window = 40e-9  # the four cycles of each integral in model_detector.sp
-    measured = [2 / window * np.hypot(held[f"phase{order.index(index) + 1}"], held[f"quadrature{order.index(index) + 1}"])
-                for index in range(len(amplitudes))]
+    step = last + 1
+    measured = 2 / window * np.hypot(held[f"phase{step}"], held[f"quadrature{step}"])
     table = DetectorTable(amplitudes, [held[f"present{order.index(index) + 1}"] for index in range(len(amplitudes))], pedestal)
-    best_error = held["best5"] - held["present5"]
+    best_error = held[f"best{step + 1}"] - held[f"present{step}"]
     levels = table(drain)
 
     # Comparator
     log = decks.run("model_comparator", [f".param common = {levels.max():.6g}", netlist.instance_of(top, "strongarm")])
     polarity, trip = ngspice.rows(log, "comparator_row", 2)[0]
 
-    # Search
-    found = model_code(levels, trip, best_error, polarity)
+    # Search at each tone
+    # The comparator's trip point is taken once, at the highest level of
+    # -30 dBm, so its drift with the common mode toward the strong end is
+    # not in the other tones' codes.
+    tones = {}
+    for tone in TONES_DBM:
+        held_tone = table(drain_on[tone])
+        code = model_code(held_tone, trip, best_error, polarity)
+        sweep = ac_figures(transistor_s21, drain_off[tone], drain_on[tone], held_tone * 1e3)
+        tones[tone] = {"held": held_tone, "code": code, "error": code_error(code, best), "sweep": sweep}
+    found = tones[TONE_DBM]["code"]
 
     figures = {
         "s21_error_db": abs(model_s21[best] - transistor_s21[best]),
@@ -227,7 +292,10 @@ def main():
         "best_error_mv": best_error * 1e3,
         "pedestal_mv": table.pedestal * 1e3,
         "detector_power": float(table.exponent(drain.max())),
-        "table_drop": float(1 - measured[last] / amplitudes[last]),
+        "deciding_difference_mv": tones[TONE_DBM]["sweep"]["deciding_difference_mv"],
+        "handover_shift_lsb": tones[TONE_DBM]["sweep"]["handover_shift_lsb"],
+        "tank_lsb_pct": lsb * 100,
+        "table_drop": float(1 - measured / amplitudes[last]),
         "tank_ohm": tank_r,
         "tank_pf": tank_c * 1e12,
         "table_low_mv": table.amplitude[0] * 1e3,
@@ -239,6 +307,15 @@ def main():
     for code in range(CODES):
         figures[f"drain_code{code}_mv"] = drain[code] * 1e3
         figures[f"held_code{code}_mv"] = levels[code] * 1e3
+    for tone in TONES_DBM:
+        if tone == TONE_DBM:
+            continue
+        name = tone_name(tone)
+        figures[f"{name}_cal_error_lsb"] = tones[tone]["error"]
+        figures[f"{name}_model_code"] = tones[tone]["code"]
+        figures[f"{name}_deciding_difference_mv"] = tones[tone]["sweep"]["deciding_difference_mv"]
+        for code in range(CODES):
+            figures[f"{name}_held_code{code}_mv"] = tones[tone]["held"][code] * 1e3
     for name, seconds in decks.seconds.items():
         figures[f"{name.removeprefix('model_')}_cpu_s"] = seconds
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -170,3 +170,75 @@ def _expression(text, values):
         raise ModelError(f"'{text}' is not an expression of numbers, l and q")
 
     return walk(tree)
+
+
+# ------------------------------------------------------------------------------
+# Comparator input load
+# ------------------------------------------------------------------------------
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+CAPACITOR_MODELS = ("cap_cmim", "cparasitic")
+
+
+def input_load(text, model, inputs):
+    """Elements of a subcircuit that touch its input ports, and the inner nets they reach.
+
+    Each must be a MOS with its gate alone on an input, or a capacitor from
+    an input to a port that is not an input. Anything else (a switch or a
+    capacitor to an inner node, as offset storage would add) is refused,
+    since pinning its far side would not load the input as the cell does.
+    """
+    header, body = subckt(text, model)
+    ports = [word.lower() for word in header[2:] if "=" not in word]
+    inputs = [name.lower() for name in inputs]
+    if not set(inputs) <= set(ports):
+        raise ModelError(f"{model} has no ports {', '.join(sorted(set(inputs) - set(ports)))}")
+    found, inner = [], []
+    for line in body:
+        if not line.lower().startswith("x"):
+            if set(word.lower() for word in line.split()[1:3]) & set(inputs):
+                raise ModelError(f"{model}: '{line}' on an input is neither a MOS nor a capacitor of the kit")
+            continue
+        name, nodes, device, _ = instance(line)
+        if not set(nodes) & set(inputs):
+            continue
+        if device in MOS_MODELS and len(nodes) == 4 and nodes[1] in inputs and not {nodes[0], nodes[2], nodes[3]} & set(inputs):
+            reached = [nodes[0], nodes[2], nodes[3]]
+        elif device in CAPACITOR_MODELS and len(nodes) == 2 and len(set(nodes) & set(inputs)) == 1 \
+                and (set(nodes) - set(inputs)) <= set(ports):
+            reached = []
+        else:
+            raise ModelError(f"{model}: '{line}' on an input is not a plain gate or capacitor load")
+        found.append(line)
+        inner += [node for node in reached if node not in ports and node not in inner]
+    if not found:
+        raise ModelError(f"nothing in {model} touches its inputs {', '.join(inputs)}")
+    return found, inner
+
+
+def placed_load(text, model, inputs, placement, idle):
+    """Lines that load the nets of a placed cell's inputs as its input elements do, inner nets pinned.
+
+    placement is the top-level line that places the cell, and idle maps each
+    inner net that the input elements reach to its voltage with the cell idle.
+    """
+    header, _ = subckt(text, model)
+    ports = [word.lower() for word in header[2:] if "=" not in word]
+    label, nodes, placed, _ = instance(placement)
+    if placed != model.lower() or len(nodes) != len(ports):
+        raise ModelError(f"'{placement}' does not place {model} on its {len(ports)} ports")
+    nets = dict(zip(ports, nodes))
+    elements, inner = input_load(text, model, inputs)
+    missing = [net for net in inner if net not in idle]
+    if missing:
+        raise ModelError(f"no idle voltage for the inner nets {', '.join(missing)} of {model}")
+    for net in inner:
+        nets[net] = f"{label}_idle_{net}"
+    lines = [f"v{label}_idle_{net} {nets[net]} 0 {idle[net]:.6g}" for net in inner]
+    for line in elements:
+        words = line.split()
+        name, element_nodes, device, _ = instance(line)
+        mapped = [nets[node] for node in element_nodes]
+        rest = words[1 + len(element_nodes):]
+        lines.append(" ".join([f"{label}_{name}", *mapped, *rest]))
+    return lines
