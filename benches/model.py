@@ -19,7 +19,7 @@ from crux_measure import MeasurementError, codes, noise, sparameters  # noqa: E4
 from crux_measure.calibration import ac_figures  # noqa: E402
 from crux_model import ModelError, netlist, ngspice  # noqa: E402
 from crux_model.detector import DetectorTable, table_amplitudes  # noqa: E402
-from crux_model.lna import RF_PORTS, amplifier, drain_admittance, drain_amplitude, gain_and_noise, parallel_tank  # noqa: E402
+from crux_model.lna import RF_PORTS, amplifier, drain_admittance, drain_amplitude, gain_and_noise, parallel_tank, tank_step  # noqa: E402
 from crux_model.calibration import model_code  # noqa: E402
 from crux_model.search import CODES, code_error  # noqa: E402
 
@@ -35,30 +35,6 @@ COMPARATOR_INPUTS = ("inp", "inn")
 def tone_name(dbm):
     """Prefix of a tone's figures, m33 for -33 dBm."""
     return f"{'m' if dbm < 0 else 'p'}{abs(dbm):.0f}"
-
-
-def tank_step(circuits):
-    """Mean step of the tank's resonance from one code to the next, as a share of its frequency.
-
-    Each resonance is where the drain's susceptance crosses zero in the band,
-    and only neighbours that both resonate in the band count.
-    """
-    found = []
-    for circuit in circuits:
-        susceptance = np.imag(drain_admittance(circuit))
-        crossings = np.flatnonzero(np.sign(susceptance[:-1]) != np.sign(susceptance[1:]))
-        if len(crossings) != 1:
-            found.append(np.nan)
-            continue
-        low = crossings[0]
-        share = susceptance[low] / (susceptance[low] - susceptance[low + 1])
-        found.append(BAND[low] + share * (BAND[low + 1] - BAND[low]))
-    found = np.array(found)
-    steps = (found[:-1] - found[1:]) / found[:-1]
-    steps = steps[np.isfinite(steps)]
-    if steps.size == 0:
-        raise ModelError("no two neighbouring codes resonate inside the band")
-    return float(np.mean(steps))
 
 
 def fail(message):
@@ -193,7 +169,7 @@ def main():
         for circuit, drains in ((after, drain_off), (searching[-1], drain_on)):
             for tone in TONES_DBM:
                 drains[tone].append(drain_amplitude(circuit, tone)[CENTRE])
-    lsb = tank_step(searching)
+    lsb = tank_step(BAND, [drain_admittance(circuit) for circuit in searching])
     drain_off = {tone: np.array(values) for tone, values in drain_off.items()}
     drain_on = {tone: np.array(values) for tone, values in drain_on.items()}
     drain = drain_on[TONE_DBM]

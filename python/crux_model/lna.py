@@ -71,3 +71,29 @@ def parallel_tank(admittance, frequency, inductance):
         raise ModelError(f"no passive parallel tank with {inductance * 1e9:.3f} nH has the admittance "
                          f"{complex(admittance):.4g} S at {frequency / 1e9:.3f} GHz")
     return 1 / conductance, inductance, capacitance
+
+
+def tank_step(frequency, admittances):
+    """Mean step of the tank's resonance from one code to the next, as a share of its frequency.
+
+    admittances holds the drain's admittance over frequency for each code in
+    turn. A resonance is where the susceptance crosses zero, and only
+    neighbouring codes that both resonate inside the sweep count.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    found = []
+    for admittance in admittances:
+        susceptance = np.imag(np.asarray(admittance))
+        crossings = np.flatnonzero(np.sign(susceptance[:-1]) != np.sign(susceptance[1:]))
+        if len(crossings) != 1:
+            found.append(np.nan)
+            continue
+        low = crossings[0]
+        share = susceptance[low] / (susceptance[low] - susceptance[low + 1])
+        found.append(frequency[low] + share * (frequency[low + 1] - frequency[low]))
+    found = np.array(found)
+    steps = (found[:-1] - found[1:]) / found[:-1]
+    steps = steps[np.isfinite(steps)]
+    if steps.size == 0:
+        raise ModelError("no two neighbouring codes resonate inside the sweep")
+    return float(np.mean(steps))
