@@ -11,7 +11,8 @@
 *
 * Each segment is 6 cycles, exactly 213 periods of the tone, so every hold
 * opens at the same phase of it. The held level follows that phase by about
-* 0.1 mV either way at tt, and the search's 7-cycle codes alternate it.
+* 0.1 mV either way at tt and 0.17 mV at ff_hot, and the search's 7-cycle
+* codes alternate it.
 
 .param cycle    = 10n
 .param edge     = 100p
