@@ -16,12 +16,12 @@ C {sg13g2_pr/cap_cmim.sym} -400 30 0 0 {name=C1 model=cap_cmim w=14.14e-6 l=14.1
 C {devices/lab_pin.sym} -400 0 0 0 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} -400 60 0 0 {name=l2 sig_type=std_logic lab=g}
 T {300 fF: 0.95 of the drain swing reaches g, 14 fF load} -370 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 210 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 210 0 0 {name=M1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 240 2 0 {name=l3 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} -420 210 0 0 {name=l4 sig_type=std_logic lab=g}
-C {devices/lab_pin.sym} -380 180 2 0 {name=l5 sig_type=std_logic lab=vhi}
-C {devices/lab_pin.sym} -380 210 2 0 {name=l6 sig_type=std_logic lab=vhi}
-T {valley clamp, holds the low peak of g one Vsg under vhi, 4 um for the 2.4 uA pulses} -360 160 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -420 210 0 0 {name=l4 sig_type=std_logic lab=vhi}
+C {devices/lab_pin.sym} -380 180 2 0 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -380 210 2 0 {name=l6 sig_type=std_logic lab=vss}
+T {valley clamp, a follower that holds the low peak of g one Vgs under vhi. Its pulses come from vdd, so vhi carries no load that follows the tone. Long for little DIBL} -360 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 390 0 0 {name=M2 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 360 2 0 {name=l7 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} -420 390 0 0 {name=l8 sig_type=std_logic lab=vb}
@@ -51,11 +51,11 @@ C {devices/lab_pin.sym} -380 1140 2 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -380 1110 2 0 {name=l24 sig_type=std_logic lab=vss}
 T {reset to vss in well under one cycle} -360 1060 0 0 0.2 0.2 {}
 T {Replica} 0 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 40 30 0 0 {name=M6 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 40 30 0 0 {name=M6 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 60 60 2 0 {name=l25 sig_type=std_logic lab=gr}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l26 sig_type=std_logic lab=gr}
-C {devices/lab_pin.sym} 60 0 2 0 {name=l27 sig_type=std_logic lab=vhi}
-C {devices/lab_pin.sym} 60 30 2 0 {name=l28 sig_type=std_logic lab=vhi}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l26 sig_type=std_logic lab=vhi}
+C {devices/lab_pin.sym} 60 0 2 0 {name=l27 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 60 30 2 0 {name=l28 sig_type=std_logic lab=vss}
 T {copy of M1} 80 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 210 0 0 {name=M7 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 60 180 2 0 {name=l29 sig_type=std_logic lab=gr}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 500 1140 2 0 {name=l71 sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 460 1110 0 0 {name=l72 sig_type=std_logic lab=vp}
 C {devices/lab_pin.sym} 500 1080 2 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 1110 2 0 {name=l74 sig_type=std_logic lab=vdd}
-T {24 uA pull-up, 19 uA left for M15 after both bleeds, may reach triode at ss_cold} 520 1060 0 0 0.2 0.2 {}
+T {24 uA pull-up, all of it through M15} 520 1060 0 0 0.2 0.2 {}
 T {Loop compensation and reference} 880 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 920 30 0 0 {name=R1 w=0.5e-6 l=5.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l75 sig_type=std_logic lab=o}
@@ -142,7 +142,7 @@ T {0.3 pF Miller cap: loop unity gain near 21 MHz} 950 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 920 390 0 0 {name=C7 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 360 0 0 {name=l79 sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 920 420 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {0.2 pF supplies the clamp current pulses} 950 340 0 0 0.2 0.2 {}
+T {0.2 pF on the loop output} 950 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 920 570 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 920 540 0 0 {name=l81 sig_type=std_logic lab=vhi}
 C {devices/lab_pin.sym} 920 600 0 0 {name=l82 sig_type=std_logic lab=vss}
@@ -299,3 +299,16 @@ C {devices/lab_pin.sym} 2660 390 0 0 {name=l176 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 2700 420 2 0 {name=l177 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2700 390 2 0 {name=l178 sig_type=std_logic lab=vss}
 T {sinks off} 2720 340 0 0 0.2 0.2 {}
+T {Reset of g} 3080 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 30 0 0 {name=M39 l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3140 0 2 0 {name=l179 sig_type=std_logic lab=g}
+C {devices/lab_pin.sym} 3100 30 0 0 {name=l180 sig_type=std_logic lab=vb}
+C {devices/lab_pin.sym} 3140 60 2 0 {name=l181 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 3140 30 2 0 {name=l182 sig_type=std_logic lab=vss}
+T {9.6 uA during det_rst. A strong tone leaves g up to 0.25 V above the clamp, and the bleed alone took most of the code to remove it at ss_cold. The clamp then carries this current from vdd, and every code starts from the same g} 3160 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3120 210 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3140 180 2 0 {name=l183 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 3100 210 0 0 {name=l184 sig_type=std_logic lab=det_rst}
+C {devices/lab_pin.sym} 3140 240 2 0 {name=l185 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3140 210 2 0 {name=l186 sig_type=std_logic lab=vss}
+T {switch} 3160 160 0 0 0.2 0.2 {}
