@@ -913,7 +913,7 @@ reached the detector's input as signal, and the held difference of two
 equal tones moved by 1.08 to 1.27 mV (det_busy, schematic, first detector)
 against the 0.5 mV of row busy_supply_error. With the tone kept off the
 supply's bounce the error fell to 0.2 mV, which placed the path. supply_decap
-now puts 203 pF of inverted thin gate between vdd and vss behind 3.2 ohm of
+then put 203 pF of inverted thin gate between vdd and vss behind 3.2 ohm of
 rsil, near the square root of L over C of the 2 nH loop, so the ringing is
 damped within a cycle. An undamped 100 pF did not help (1.51 mV). With it,
 det_busy gave 0.316 mV at tt and 0.336 mV at ff_cold (first detector), with
@@ -936,6 +936,62 @@ of alternate codes by about 10 mV, so no detector slope is fitted in that
 run. The amplifier's ground must reach the package ground through far less
 than a shared 1 nH bondwire, which the datasheet states among the
 integration needs.
+
+1.61 Busy supply through the drain
+----------------------------------
+
+A copy of det_busy with the baseband fixed at its worst phase (tt,
+schematic, three triples) placed the path that section 1.60 left open. With
+the tone kept off the supply's bounce, the held difference moved by
+0.07 mV. With the detector, hold pair and comparator on an ideal supply and
+the drain still riding on vdd, it moved by 0.57 mV, against 0.50 mV as
+built. The bounce therefore reaches the detector as signal on the drain
+behind Ld, and the follower's output is held 1 to 3 mV off while it tracks
+the bounce with about 1 ns of lag. A filter on the detector's supply cannot
+remove this. For a 1 ns pulse the bounce is set mostly by the decoupling's
+series resistance, so the capacitor was made larger with proportionally
+less resistance.
+
+supply_decap now holds 610 pF of thin gate behind 1.07 ohm of rsil. On the
+package alone the bounce fell from 27 to 11 mV peak to peak at tt (406 pF
+behind 1.6 ohm gave 14.5 mV). The capacitor takes about 48,000 um2 and
+leaks 19 uA of gate current at tt and 140 uA at ff_hot, which the power
+row at tt includes. With the first clamp, 406 pF gave 0.47 mV at ff_hot and
+610 pF gave 0.39 mV. The valley clamp and its replica are now NMOS
+followers from vdd with their gates at vhi, so the clamp's current no
+longer loads the clamp loop. ``signoff sim signoff/crux_tune.toml det_busy``
+on the helper branch of this change gave 0.33 mV at tt, 0.30 at ss_hot,
+0.30 at ss_cold, 0.35 at ff_hot and 0.36 at ff_cold (schematic). This was
+the third recorded attempt on the row, after the first decoupling and the
+305 pF of section 1.60. The detector's off-state S21 loss rose from 0.03 to
+0.10 dB at most, and its enabled current is 67 uA at tt.
+
+1.62 Strong level left by the reset
+-----------------------------------
+
+A no-tone code after a code at about -24 dBm (0.24 V at the drain) read
+3.58 mV above the pedestal at ss_cold (det_reset, schematic), because g had
+to lose the strong level through the 2 uA bleed and the output lagged g.
+Doubling the bleed left 0.29 mV but lowered the strong level by 5%, and an
+extra pull-down during reset with the PMOS clamp disturbed vhi (0.52 to
+1.35 mV). With the NMOS clamp of section 1.61, 9.6 uA now pulls g down while
+det_rst is high, so every code starts from the same g. det_reset gives
+0.015 mV at tt, 0.038 at ss_hot, 0.057 at ss_cold, 0.005 at ff_hot and
+0.010 at ff_cold against 0.1 mV (row k3_reset_clear).
+
+1.63 One row for the systematic errors
+--------------------------------------
+
+The systematic errors were separate rows of det_hold and det_busy, and
+their sum was not held anywhere. benches/systematic.py now runs both decks
+at the corner and prints their sum: the held, best-level, supply-step
+(best_supply_mv), droop, settle and busy-supply errors. Row
+systematic_budget holds it to 2.5 mV. With the detector of section 1.59 it
+came to 2.03 mV at tt and 2.54 mV at ff_hot (``signoff sim
+signoff/crux_tune.toml systematic`` on be73d63), where the busy supply's
+0.67 mV made the difference. Supply-step coupling on the best level, 1.07
+to 1.25 mV, is the largest part and has its own row, s5_best_supply
+(1.3 mV).
 
 2 Simulation cost
 =================
