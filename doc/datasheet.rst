@@ -250,13 +250,35 @@ each code, from the sp analysis of the extracted core held at its operating
 point. The coils, the input pad and ESD, the wire loads outside the core,
 the output pad and the detector's input admittance (on during the search,
 off after it) are added by nodal analysis, which gives S21, S11 and the
-noise figure. The drain amplitude of each code at -30 dBm then goes through
-the detector's held level against drain amplitude, taken as a table at
-several amplitudes because the detector is not linear, and through the
-search as cal_search runs it with the hold error and the comparator's trip
-point and polarity of the sample. In the runs behind the table, the drain is
-fed through a tank with the model's drain admittance at 3.55 GHz, and the
-idle comparator loads the hold pair.
+noise figure. The drain amplitude of each code at -36, -33, -30, -27 and
+-24 dBm then goes through the detector's held level against drain
+amplitude, taken as one table over the amplitudes of all five tones because
+the detector is not linear, and through the search as cal_search runs it
+with the hold error and the comparator's trip point and polarity of the
+sample. In the runs behind the table, the drain is fed through a tank with
+the model's drain admittance at 3.55 GHz, and the comparator's input pair
+loads the hold pair at the bias that the idle comparator gives it.
+
+The model's deciding difference over the tone range, from the model bench
+at each corner without mismatch (extracted core, detector, hold and
+comparator as schematics, with the detector as it was before its NMOS clamp
+and reset pull-down), is listed in the following table in mV. With the
+present detector the model gives 4.73 mV at -33 dBm at tt. The search found the AC best code at
+every tone and corner, and over 20 samples at tt it stayed within 1 LSB at
+every tone (3 samples 1 LSB off at -33 dBm, none at -27 dBm).
+
+=========  =======  =======  =======  =======  =======
+Corner     -36 dBm  -33 dBm  -30 dBm  -27 dBm  -24 dBm
+=========  =======  =======  =======  =======  =======
+tt         2.99     5.10     8.09     12.19    17.75
+ss_hot     2.34     4.13     6.85     10.62    15.53
+ss_cold    3.45     5.63     8.69     12.78    17.71
+ff_hot     2.27     4.00     6.54     10.04    14.87
+ff_cold    3.22     5.26     8.06     11.95    17.35
+=========  =======  =======  =======  =======  =======
+
+At -33 dBm the difference misses the 7.5 mV of the margin rule at every
+corner (row k2_weak_margin). One model run takes 89 to 128 CPU seconds.
 
 Every parameter comes from block runs that the model bench makes at the same
 corner, and the bench checks the model against a transistor-level run of the

@@ -993,6 +993,31 @@ signoff/crux_tune.toml systematic`` on be73d63), where the busy supply's
 to 1.25 mV, is the largest part and has its own row, s5_best_supply
 (1.3 mV).
 
+1.64 Offset storage coupled the holds
+-------------------------------------
+
+The StrongARM's 3-sigma offset of 2.1 to 2.5 mV sits above the weak end's
+deciding difference, and its 320 um input pair kicks the holds by 0.26 to
+0.33 V at each strobe. A first offset storage was drawn on a branch and not
+taken. Storing the offset at every code, with the inputs shorted while a
+hold capacitor samples, moved the input capacitance between the two holds
+and shifted about 1% of the held difference at each event, about 1 mV on
+the best level over det_hold's no-tone code. A second version put a
+two-stage PMOS preamplifier ahead of the latch (input pair cut to 40 um) and
+stored the first stage's offset on 1 pF series capacitors once, in the
+first 93 ns of the wait, timed by an RC from det_en with both holds shorted
+to a 0.3 V tap. ``signoff sim`` of comparator_offset at tt with 30 samples
+gave a 3-sigma offset of 0.39 mV and decisions of 0.44 to 0.90 ns over the
+corners, and the kickback left on the holds 9 ns after the strobe was under
+0.003 mV. The whole circuit at tt found the AC best code, but its
+transient took 1473 CPU seconds against about 1100. det_hold at tt gave a
+droop of 11.79 mV against 0.5 mV: the preamplifier's input pair stays on
+with one source node, so its gate capacitance couples present onto best by
+about 5%, and best follows whatever present does after best was held. The
+input pair must conduct only from the hold opening to the end of the strobe,
+or sit behind a buffer that isolates the holds. The two versions are the
+first two recorded attempts on item k2_offset_storage.
+
 2 Simulation cost
 =================
 

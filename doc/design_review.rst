@@ -338,28 +338,33 @@ below gives each finding with its fix and cover. Items still open are in
        3 dB tolerance fails the margin rule.
      - serious
      - The whole circuit runs at -33 dBm at ss_hot and at -27 dBm at ss_cold
-       in sign-off, and at every corner by ``make tone-range``. Offset
-       storage and the model's search over the range are not built.
-     - rows ``k2_weak_code`` and ``k2_strong_code``; open items
-       ``k2_offset_storage``, ``k2_weak_margin_row`` and
-       ``k2_model_tone_rows``
+       in sign-off, and at every corner by ``make tone-range``. The model
+       searches at -36 to -24 dBm at every corner and over 20 samples, from
+       one detector table. Offset storage is not built (two attempts,
+       design notes, section 1.64).
+     - rows ``k2_weak_code``, ``k2_strong_code``, ``k2_model_weak``,
+       ``k2_model_strong`` and the stretch rows at -36 and -24 dBm; row
+       ``k2_weak_margin`` (open); open item ``k2_offset_storage``
    * - K3
      - The spikes on the holds at each strobe are the comparator's
        kickback, and the datasheet called them reset pulses.
      - moderate
-     - The datasheet names the kickback. Designing it for the whole range of
-       held levels is not built.
-     - datasheet, section 5; open item ``k3_strong_end``
+     - The datasheet names the kickback. The detector's reset now clears a
+       strong level (design notes, section 1.62). Designing the kickback for
+       the whole range of held levels is not built.
+     - datasheet, section 5; row ``k3_reset_clear``; open item
+       ``k3_strong_end``
    * - K4
      - The systematic budget left out supply coupling, and no bench had a
        busy supply.
      - serious
      - det_busy runs the detector, hold and comparator behind the package
        with the baseband's pulses at ten phases, and the whole circuit runs
-       with them at tt. A damped 203 pF decoupling was added (design notes,
-       section 1.60).
-     - rows ``busy_supply_error`` and ``k4_busy_code``; open item
-       ``systematic_budget_row``
+       with them at tt. The decoupling is 610 pF behind 1.07 ohm, and one
+       bench sums the systematic errors (design notes, sections 1.60, 1.61
+       and 1.63).
+     - rows ``busy_supply_error``, ``k4_busy_code``, ``s5_best_supply`` and
+       ``systematic_budget``
    * - K5
      - The comparator's rows were measured at 0.2 V common mode, below the
        held levels.
@@ -376,9 +381,9 @@ below gives each finding with its fix and cover. Items still open are in
      - The search with swapping holds (89 cycles, done 883 ns after the
        reset release), a detector that settles in five cycles, and the
        comparator fault aimed at det_hold instead of 25 model runs.
-     - rows ``t1_done_time``, ``s4_settle_error`` and the stretch row
-       ``c6_transient_cpu``; open items ``ci_30_minutes`` and
-       ``model_run_60s``
+     - rows ``t1_done_time``, ``s4_settle_error``, ``model_run_60s`` (open)
+       and the stretch row ``c6_transient_cpu``; open item
+       ``ci_30_minutes``
    * - Q1
      - The first sequence could not meet 1 us.
      - serious
@@ -393,8 +398,11 @@ below gives each finding with its fix and cover. Items still open are in
    * - Q3
      - Each tone-range lever breaks another row.
      - serious
-     - Offset storage first, checked on the model. Not built.
-     - open items ``k2_offset_storage`` and ``k2_weak_margin_row``
+     - Offset storage first, checked on the model: with the bank scaled to
+       a 3.5% LSB at tt, the model's deciding difference at -33 dBm is 5.94
+       to 8.33 mV, above the 5 mV that a 0.5 mV offset row would need.
+       Offset storage is not built.
+     - row ``k2_weak_margin`` (open); open item ``k2_offset_storage``
    * - Q4
      - The baseband's edges can fall on the hold edges.
      - serious
