@@ -236,9 +236,13 @@ comparator still decides a 2 mV difference 800 mV above them.
 
 With the supply through 1 nH bondwires and the baseband's 5 mA pulses at
 100 MHz on the shared pads, the held difference of two equal tones moves by
-0.40 to 0.67 mV over the corners (det_busy, CI run of 49f15d5), above the
-0.5 mV of its row at tt, ff_hot and ff_cold, and the whole circuit at tt
-settles on the AC best code of the packaged circuit.
+0.30 to 0.36 mV over the corners against 0.5 mV (det_busy, schematic, on
+the detector with its NMOS clamp and 610 pF of decoupling). The whole
+circuit with the package and the pulses settles on the AC best code of the
+packaged circuit at tt (CI run of 49f15d5, earlier detector) and at ss_hot
+(``signoff sim signoff/crux_tune.toml calibration_busy`` on 4510855, code
+0, 1124 CPU seconds). The decoupling leaks 19 uA of gate current at tt and
+140 uA at ff_hot.
 
 6 Model
 =======

@@ -965,6 +965,9 @@ on the helper branch of this change gave 0.33 mV at tt, 0.30 at ss_hot,
 the third recorded attempt on the row, after the first decoupling and the
 305 pF of section 1.60. The detector's off-state S21 loss rose from 0.03 to
 0.10 dB at most, and its enabled current is 67 uA at tt.
+The whole circuit behind the package with the pulses (calibration_busy,
+``signoff sim`` on 4510855) found code 0 at ss_hot, the AC best code of the
+packaged circuit there.
 
 1.62 Strong level left by the reset
 -----------------------------------
