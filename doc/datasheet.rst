@@ -216,7 +216,9 @@ ss_cold, and ``make tone-range`` runs both ends at every corner. The
 following table lists the code error and the deciding difference of the runs
 made so far (``signoff sim`` on the search and detector of commit a02026f,
 extracted core). The ss_hot entry at -33 dBm and the ss_cold entry at
--27 dBm come from the CI run of 49f15d5.
+-27 dBm come from the CI run of 49f15d5. With the detector's NMOS clamp and
+reset pull-down, the CI run of 301b4f6 gave 1 LSB and 4.21 mV at -33 dBm at
+ss_hot, and 1 LSB and 12.38 mV at -27 dBm at ss_cold.
 
 =========  ===========================  ===========================
 Corner     -33 dBm                      -27 dBm
@@ -231,16 +233,19 @@ ff_cold    0 LSB, 7.28 mV               0 LSB, 15.69 mV
 The search stays within 1 LSB at both ends, but the deciding difference at
 -33 dBm lies well below the 7.5 mV that the margin rule asks, so the weak
 end holds today only while the comparator's offset and the systematic
-errors stay small. The held levels at -27 dBm reach 0.32 V at tt, and the
-comparator still decides a 2 mV difference 800 mV above them.
+errors stay small. The held levels at -27 dBm reach 0.32 V at tt, and in
+the CI run of 301b4f6 the comparator still decided a 2 mV difference 760 mV
+above the highest held level at -27 dBm at ss_cold.
 
 With the supply through 1 nH bondwires and the baseband's 5 mA pulses at
 100 MHz on the shared pads, the held difference of two equal tones moves by
-0.30 to 0.36 mV over the corners against 0.5 mV (det_busy, schematic, on
-the detector with its NMOS clamp and 610 pF of decoupling). The whole
+0.30 to 0.36 mV over the corners against 0.5 mV (det_busy in the
+systematic bench, CI run of 301b4f6, schematic, with the detector's NMOS
+clamp and 610 pF of decoupling). The systematic errors together come to
+1.64 to 2.22 mV against 2.5 mV in the same run. The whole
 circuit with the package and the pulses settles on the AC best code of the
-packaged circuit at tt (CI run of 49f15d5, earlier detector) and at ss_hot
-(``signoff sim signoff/crux_tune.toml calibration_busy`` on 4510855, code
+packaged circuit at tt (code 1, CI run of 301b4f6) and at ss_hot
+(``signoff sim signoff/crux_tune.toml calibration_busy`` on 16096d9, code
 0, 1124 CPU seconds). The decoupling leaks 19 uA of gate current at tt and
 140 uA at ff_hot.
 
@@ -264,25 +269,25 @@ the model's drain admittance at 3.55 GHz, and the comparator's input pair
 loads the hold pair at the bias that the idle comparator gives it.
 
 The model's deciding difference over the tone range, from the model bench
-at each corner without mismatch (extracted core, detector, hold and
-comparator as schematics, with the detector as it was before its NMOS clamp
-and reset pull-down), is listed in the following table in mV. With the
-present detector the model gives 4.73 mV at -33 dBm at tt. The search found the AC best code at
-every tone and corner, and over 20 samples at tt it stayed within 1 LSB at
-every tone (3 samples 1 LSB off at -33 dBm, none at -27 dBm).
+at each corner without mismatch in the CI run of 301b4f6 (extracted core,
+detector, hold and comparator as schematics), is listed in the following
+table in mV. The search found the AC best code at every tone and corner but
+ss_hot, where it ended 1 LSB off at every tone. Over 20 samples at tt, 6
+samples ended 1 LSB off at every tone, because codes 2 and 3 tie there.
 
 =========  =======  =======  =======  =======  =======
 Corner     -36 dBm  -33 dBm  -30 dBm  -27 dBm  -24 dBm
 =========  =======  =======  =======  =======  =======
-tt         2.99     5.10     8.09     12.19    17.75
-ss_hot     2.34     4.13     6.85     10.62    15.53
-ss_cold    3.45     5.63     8.69     12.78    17.71
-ff_hot     2.27     4.00     6.54     10.04    14.87
-ff_cold    3.22     5.26     8.06     11.95    17.35
+tt         2.83     4.73     7.41     11.07    16.05
+ss_hot     2.48     4.29     6.94     10.56    15.19
+ss_cold    3.30     5.31     8.12     11.87    16.45
+ff_hot     2.18     3.78     6.07     9.22     13.61
+ff_cold    3.10     4.95     7.49     11.04    15.97
 =========  =======  =======  =======  =======  =======
 
 At -33 dBm the difference misses the 7.5 mV of the margin rule at every
-corner (row k2_weak_margin). One model run takes 89 to 128 CPU seconds.
+corner (row k2_weak_margin). One model run took 111 to 130 CPU seconds in
+that run.
 
 Every parameter comes from block runs that the model bench makes at the same
 corner, and the bench checks the model against a transistor-level run of the

@@ -966,7 +966,7 @@ the third recorded attempt on the row, after the first decoupling and the
 305 pF of section 1.60. The detector's off-state S21 loss rose from 0.03 to
 0.10 dB at most, and its enabled current is 67 uA at tt.
 The whole circuit behind the package with the pulses (calibration_busy,
-``signoff sim`` on 4510855) found code 0 at ss_hot, the AC best code of the
+``signoff sim`` on 16096d9) found code 0 at ss_hot, the AC best code of the
 packaged circuit there.
 
 1.62 Strong level left by the reset
@@ -1020,6 +1020,21 @@ about 5%, and best follows whatever present does after best was held. The
 input pair must conduct only from the hold opening to the end of the strobe,
 or sit behind a buffer that isolates the holds. The two versions are the
 first two recorded attempts on item k2_offset_storage.
+
+1.65 A tie between codes 2 and 3 at tt
+--------------------------------------
+
+With the detector of sections 1.61 and 1.62, the CI run of 301b4f6 found
+code 2 at tt and in all five mismatch samples, one below the AC best code
+3, and one below it at ss_hot, ss_cold and ff_hot. At tt the tank's peak as
+the detector sees it lies at code 2.59, so codes 2 and 3 are nearly equally
+far from it: their held levels differ by 0.12 mV (240.17 and 240.28 mV) and
+their S21 by 0.035 dB. A difference that small lies inside the comparator's
+offset and the systematic errors, so either code can win, and both are
+within 1 LSB of the peak. The detector's input now shifts the tank by 0.07
+to 0.11 LSB when it turns off (row c3_tank_shift, 0.2 LSB), about twice the
+shift of the earlier detector, which moves the peak seen during the search
+toward code 2. The bank is not re-centred for it.
 
 2 Simulation cost
 =================

@@ -36,10 +36,12 @@ nothing. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 That run met every locked row; the two own rows of `signoff/pending`
 (c1_s11_gate30 and c5_deciding_margin) are missed and listed there. The
 tables in `doc/characteristics.rst` come from the later CI run of commit
-49f15d5, with the search of 89 cycles, the five-cycle detector and the
-supply decoupling. That run also met every locked row. The calibration
-ended on the AC best code at tt, ff_hot and ff_cold and one code below it
-at ss_hot and ss_cold.
+301b4f6, with the search of 89 cycles, the five-cycle detector with its
+NMOS clamp and reset pull-down, and 610 pF of supply decoupling. That run
+also met every locked row. The calibration ended on the AC best code at
+ff_cold and one code below it at the other corners and in the five
+mismatch samples, where codes 2 and 3 tie at tt (design notes, section
+1.65).
 
 | Row | Limit (target) | tt | Worst corner | Bench |
 |---|---|---|---|---|
@@ -121,9 +123,10 @@ bash .ci/run
 
 On 8 cores the whole check took 65.5 minutes on commit ee215eb, 57.6
 minutes on commit af87b24 and, with the full device capacitance of the
-extracted core, 90.3 minutes on commit cb922a1 and 96.5 minutes on commit
-49f15d5 (with three more whole-circuit runs and other simulations beside it),
-against the 30 minutes aimed at (design notes, section 2.3). Both commands install what they need (the Python packages
+extracted core, 90.3 minutes on commit cb922a1, 96.5 minutes on commit
+49f15d5 (with three more whole-circuit runs and other simulations beside it)
+and 76.2 minutes on commit 301b4f6 alone on the machine, against the 30
+minutes aimed at (design notes, section 2.3). Both commands install what they need (the Python packages
 pinned in `requirements.txt`). ngspice, xschem, Icarus Verilog, Magic,
 Netgen, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT` come with the
 machine.
