@@ -40,8 +40,9 @@
 * model's drain admittance at 3.55 GHz, and the tone is a current across it.
 * The detector's load and its reset kickback therefore move the drain. The
 * drain's amplitude is taken from the in-phase and quadrature integrals over
-* the 142 periods (40 ns) before each hold, for the record. The largest step is 10 ps, as in the whole-circuit transient: at
-* 20 ps the held level came out 5 mV lower at tt.
+* the 142 periods (40 ns) before each hold, for the record. The largest step
+* is 10 ps, as in the whole-circuit transient: at 20 ps the held level came
+* out 5 mV lower at tt.
 
 vdd        vdd 0          {vdd}
 vvss       vss 0          0

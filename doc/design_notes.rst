@@ -960,7 +960,7 @@ row at tt includes. With the first clamp, 406 pF gave 0.47 mV at ff_hot and
 610 pF gave 0.39 mV. The valley clamp and its replica are now NMOS
 followers from vdd with their gates at vhi, so the clamp's current no
 longer loads the clamp loop. ``signoff sim signoff/crux_tune.toml det_busy``
-on the helper branch of this change gave 0.33 mV at tt, 0.30 at ss_hot,
+on 2601aee gave 0.33 mV at tt, 0.30 at ss_hot,
 0.30 at ss_cold, 0.35 at ff_hot and 0.36 at ff_cold (schematic). This was
 the third recorded attempt on the row, after the first decoupling and the
 305 pF of section 1.60. The detector's off-state S21 loss rose from 0.03 to
@@ -978,9 +978,13 @@ to lose the strong level through the 2 uA bleed and the output lagged g.
 Doubling the bleed left 0.29 mV but lowered the strong level by 5%, and an
 extra pull-down during reset with the PMOS clamp disturbed vhi (0.52 to
 1.35 mV). With the NMOS clamp of section 1.61, 9.6 uA now pulls g down while
-det_rst is high, so every code starts from the same g. det_reset gives
+det_rst is high, so every code starts from the same g. det_reset gave
 0.015 mV at tt, 0.038 at ss_hot, 0.057 at ss_cold, 0.005 at ff_hot and
-0.010 at ff_cold against 0.1 mV (row k3_reset_clear).
+0.010 at ff_cold against 0.1 mV (row k3_reset_clear, CI run of 301b4f6,
+schematic). That deck left the comparator out. With the comparator loading
+the holds and strobing at every code, ``signoff sim signoff/crux_tune.toml
+det_reset`` on the commit that added it gave 0.024, 0.052, 0.068, 0.007 and
+0.010 mV.
 
 1.63 One row for the systematic errors
 --------------------------------------
@@ -1009,8 +1013,8 @@ the best level over det_hold's no-tone code. A second version put a
 two-stage PMOS preamplifier ahead of the latch (input pair cut to 40 um) and
 stored the first stage's offset on 1 pF series capacitors once, in the
 first 93 ns of the wait, timed by an RC from det_en with both holds shorted
-to a 0.3 V tap. ``signoff sim`` of comparator_offset at tt with 30 samples
-gave a 3-sigma offset of 0.39 mV and decisions of 0.44 to 0.90 ns over the
+to a 0.3 V tap. ``signoff sim`` of comparator_offset on that branch, which
+was not merged, at tt with 30 samples (schematic) gave a 3-sigma offset of 0.39 mV and decisions of 0.44 to 0.90 ns over the
 corners, and the kickback left on the holds 9 ns after the strobe was under
 0.003 mV. The whole circuit at tt found the AC best code, but its
 transient took 1473 CPU seconds against about 1100. det_hold at tt gave a
@@ -1035,6 +1039,28 @@ within 1 LSB of the peak. The detector's input now shifts the tank by 0.07
 to 0.11 LSB when it turns off (row c3_tank_shift, 0.2 LSB), about twice the
 shift of the earlier detector, which moves the peak seen during the search
 toward code 2. The bank is not re-centred for it.
+
+1.66 Model run over 60 CPU seconds
+----------------------------------
+
+One model run took 124 to 173 CPU seconds, 139 to 157 of them in the
+detector deck, against 60 s. The idle comparator and its two drivers were
+about 38% of that deck, so the deck now places only the comparator's input
+pair, with its inner nets pinned at the voltages of the idle comparator in
+the pedestal run (within 2 uV of the whole comparator at tt). Segments are
+six cycles and the strobe cycle is gone. The table now spans the drain
+amplitudes of -36 to -24 dBm with six amplitudes (0.05 mV of interpolation
+error at tt against an eleven-amplitude table, 0.18 mV with five) and runs
+from the weakest amplitude up, because a code held after a tone twice as
+strong came out 0.7 mV high at tt. The held levels at each code stayed
+within 0.15 to 0.31 mV of the earlier table and the found code was
+unchanged at every corner. The best-capacitor error of 0.20 to 0.35 mV that
+the earlier deck printed came from its two holds opening at opposite phases
+of the tone, and with equal phases it is 0.00 to 0.10 mV. The tone at 10 ps
+steps sets a floor of about 2 CPU seconds a cycle an amplitude (a 20 ps
+step moved the levels by 5 mV), and the CI run of 301b4f6 took 111 to 130
+CPU seconds a run, so row model_run_60s stays open. This is its first
+recorded attempt.
 
 2 Simulation cost
 =================
