@@ -350,9 +350,11 @@ The chip around rf_core must provide the following:
 - A low-inductance ground for the amplifier. The source coil Ls returns
   through vss, and the tank behind Ld through vdd. Behind a shared 1 nH
   bondwire on each, S21 at 3.55 GHz falls from 14.5 to 10.7 dB at tt with
-  the AC best code moving from 3 to 1 (design notes, section 1.60), so vss
-  must reach the package ground through several parallel down-bonds or an
-  exposed pad, and vdd must be bypassed on the chip at 3.5 GHz.
+  the AC best code moving from 3 to 1 (design notes, section 1.60).
+  Inductance in either rail lowers S21 and the stability factor, and a
+  bondwire on vdd acts as ground inductance through the on-chip decoupling,
+  so the package must be simulated with the IP before the figures of
+  section 4 are relied on.
 
 8 Logic
 =======

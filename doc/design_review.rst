@@ -314,6 +314,12 @@ named in the last column are in ``signoff/crux_tune.toml`` or
        the datasheet states what the chip around the IP must provide.
      - layout script (the covered box is printed by ``make layout``);
        datasheet, section on layout
+   * - E6
+     - The RF figures' ideal rails and IIP3's tone level went unstated, and
+       the README's results described an earlier design.
+     - serious
+     - The datasheet states both, and the README points to its tables.
+     - datasheet, sections 4 and 7; README, section 2
 
 4 Calibration range, busy supply and search time
 =================================================

@@ -24,62 +24,25 @@ pick the code that gives the most gain for a -30 dBm tone at 3.55 GHz.
 
 ## 2 Results
 
-The figures below come from ngspice runs of the whole analog top with the
-drawn core extracted (rf_core from its layout, each merged MOS simulated
-with its full capacitance, pre_layout=1) and the detector, hold pair and
-comparator as schematics with estimated wire loads, unless the bench column
-says model, Icarus or flow. Each was made by `signoff run
-signoff/crux_tune.toml` in a CI run on a fresh clone of commit 8ebc804. The
-worst corner is the worst of tt, ss_hot, ss_cold, ff_hot and ff_cold. The
-stretch targets are printed by `signoff run` as stretch rows and gate
-nothing. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
-That run met every locked row; the two own rows of `signoff/pending`
-(c1_s11_gate30 and c5_deciding_margin) are missed and listed there. The
-tables in `doc/characteristics.rst` come from the later CI run of commit
-301b4f6, with the search of 89 cycles, the five-cycle detector with its
-NMOS clamp and reset pull-down, and 610 pF of supply decoupling. That run
-also met every locked row. The calibration ended on the AC best code at
-ff_cold and one code below it at the other corners and in the five
-mismatch samples, where codes 2 and 3 tie at tt (design notes, section
-1.65).
+Section 4 of the datasheet, `doc/datasheet.rst`, gives every row of the
+specification and every own row at every corner, in tables that
+`doc/characteristics.py` writes from a whole `signoff run
+signoff/crux_tune.toml`. The present tables come from the CI run on a fresh
+clone of commit 301b4f6. In that run rf_core was extracted from its layout,
+each merged MOS simulated with its full capacitance (pre_layout=1), and the
+detector, hold pair and comparator were schematics with estimated wire
+loads, unless a row's source says model, logic or flow. Every figure is for
+vdd and vss ideal at the IP's pins, except the three rows of the busy
+supply, whose benches put each rail behind a 1 nH bondwire. The stretch
+targets are printed by `signoff run` as stretch rows and gate nothing.
 
-| Row | Limit (target) | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| S21 at 3.55 GHz | at least 12 dB (13.5) | 14.29 dB | 13.59 dB (ss_hot) | rf |
-| S21 at 3.3 GHz | at least 9 dB (9.9) | 12.58 dB | 12.02 dB (ff_hot) | rf |
-| S21 at 3.8 GHz | at least 9 dB (9.9) | 12.52 dB | 11.87 dB (ss_hot) | rf |
-| Noise figure at 3.55 GHz | at most 4.0 dB (3.6, stretch 3.0 at tt) | 1.17 dB | 1.50 dB (ss_hot) | rf |
-| Worst S11, 3.3 to 3.8 GHz | at most -9 dB (-10, stretch -12 at tt) | -11.04 dB | -10.50 dB (ff_hot) | rf |
-| Least mu, 0.1 to 20 GHz, all codes | at least 1 | 1.012 | 1.010 (ss_cold) | rf |
-| Two-tone IIP3 | at least -12 dBm (tt) | -0.96 dBm | | iip3 |
-| Supply rejection at 100 MHz | at least 20 dB (24) | 54.77 dB | 53.28 dB (ss_hot) | ripple |
-| Supply rejection at 1 GHz | at least 20 dB (24) | 33.97 dB | 32.49 dB (ss_hot) | ripple |
-| Calibrated code against AC best code | at most 1 LSB | 0 (code 3) | 0 at every corner | calibration |
-| Calibrated code with mismatch, 5 samples at tt | at most 1 LSB | 0 in every sample | | calibration |
-| Power after calibration | at most 10.5 mW (tt) | 7.46 mW | | calibration |
-| Model against transistors, S21 at 3.55 GHz | at most 1 dB | 0.0001 dB | 0.0001 dB | model |
-| Model search with the sample's offsets, 20 samples | at most 1 LSB | 0 in every sample | | model |
-| Self-checking logic bench failures | 0 | 0 | | logic (Icarus) |
-| Unknown outputs after reset | 0 | 0 | | logic (Icarus) |
-| Violations after routing | 0 | 0 | | flow |
-| Setup and hold slack, slow corner, 5% derate | at least 0 | 0.368 and 0.383 ns | | flow |
-| Setup and hold slack, fast corner, 5% derate | at least 0 | 0.907 and 0.132 ns | | flow |
-
-The design review's own rows are listed in the following table, with the
-same run behind them.
-
-| Row | Limit | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| S11 with 30 fF more on M1's gate | at most -10 dB | -10.41 dB | -9.48 dB (ss_hot), open item | rf |
-| S21 lost to the disabled detector | at most 0.2 dB | 0.010 dB | 0.026 dB (ss_hot) | detector_off |
-| Tank shift when the detector turns off | at most 0.2 LSB | 0.043 LSB | 0.054 LSB (ff_cold) | detector_off |
-| Clamp loop phase margin | at least 45 degrees | 68.6 | 66.5 (ff_hot) | detector_loop |
-| Clamp loop gain margin | at least 10 dB | 16.3 dB | 15.8 dB (ff_hot) | detector_loop |
-| Detector bias settled after det_en | at most 320 ns | 66 ns | 79 ns (ss_cold) | detector_start |
-| Comparator offset, 3 sigma over 30 samples at tt | at most 3 mV | 2.49 mV | | comparator_offset |
-| Deciding difference | at least 6.5 mV | 6.60 mV | 6.29 mV (ss_hot), open item | calibration |
-| Whole-circuit transient CPU time | target 720 s | 1889 s | 1920 s (ff_cold) | calibration |
-| Model against transistors, noise figure and worst S11 | at most 0.5 and 2 dB | 0.00002 and 0.0004 dB | | model |
+That run ended SIGNOFF OPEN on crux_tune. It met every locked row and missed
+four own rows (c1_s11_gate30, c5_deciding_margin, k2_weak_margin and
+model_run_60s), which are listed in `signoff/pending` with the other open
+items. rf_core ended SIGNOFF PASS. The calibration rows are met within
+1 LSB. The search ended on the AC best code at ff_cold, and one code below
+it at the other corners and in the five mismatch samples at tt, where codes
+2 and 3 tie (design notes, section 1.65).
 
 RF figures after calibration are the worst over the code that maximises S21
 at 3.55 GHz and its two neighbours, and mu is the least over all eight codes.
@@ -88,9 +51,7 @@ kit-rule margins (largest distance from N+ to a substrate tie 2.28 um against
 20 um). The model's search over 1000 seeds at each corner (`make
 model-seeds`, run once on commit c294ede with the detector table of that
 commit) ended on the AC best code in every seed; it has not been run again
-with the present table. The CI run of commit 8ebc804
-ended SIGNOFF OPEN on the two open own rows, c1_s11_gate30 and
-c5_deciding_margin, and the items still open are in `signoff/pending`.
+with the present table.
 
 ## 3 Use
 
