@@ -169,9 +169,12 @@ comparator are off and the clock can be stopped.
 5.3 Accuracy
 ------------
 
-The whole circuit in transient settled on the AC best code at every corner
-and in every mismatch sample at tt (row calibration in section 4). The
-levels that decide the result are listed beside it: the deciding difference
+The whole circuit in transient settled within 1 LSB of the AC best code at
+every corner and in every mismatch sample at tt (rows calibration and
+calibration_mismatch in section 4). In the CI run of 301b4f6 (extracted
+core) it ended on the AC best code at ff_cold and one code below it at the
+other corners and in the five samples, where codes 2 and 3 tie at tt (design
+notes, section 1.65). The levels that decide the result are listed beside it: the deciding difference
 at the comparator and the comparator's own offset (3 sigma over 30 samples).
 
 ``make model-seeds`` ran the model's search over 1000 seeds at each corner,
@@ -350,8 +353,8 @@ The chip around rf_core must provide the following:
 - A low-inductance ground for the amplifier. The source coil Ls returns
   through vss, and the tank behind Ld through vdd. Behind a shared 1 nH
   bondwire on each, S21 at 3.55 GHz falls from 14.5 to 10.7 dB at tt with
-  the AC best code moving from 3 to 1 (design notes, section 1.60).
-  Inductance in either rail lowers S21 and the stability factor, and a
+  the AC best code moving from 3 to 1 (calibration_busy on commit a02026f,
+  extracted core, design notes, section 1.60). Inductance in either rail lowers S21 and the stability factor, and a
   bondwire on vdd acts as ground inductance through the on-chip decoupling,
   so the package must be simulated with the IP before the figures of
   section 4 are relied on.

@@ -379,7 +379,7 @@ noise figure read about 0.3 dB high. temp=-10.15 gives 290 K, which a unit
 test of the lone resistor at -20, 27 and 85 C holds to 1 K.
 
 1.41 Wiring outside the drawn core lost its estimate
----------------------------------------------------
+----------------------------------------------------
 
 The estimated wire loads of the source and drain wiring to Ls and Ld sat in
 lna_core, so they went with the cell's own loads when the core was drawn,
@@ -389,7 +389,7 @@ this moves the worst in-band S11 from -10.10 to -10.26 dB and c1_s11_gate30
 from -8.17 to -8.29 dB at ss_hot (``signoff sim signoff/crux_tune.toml rf``).
 
 1.42 Reset released without a synchroniser
------------------------------------------
+------------------------------------------
 
 cal_search released its asynchronous reset straight into every flop and set
 det_en only on leaving IDLE, so a skewed release could start the search with
@@ -443,7 +443,7 @@ which about 36 s is the detector table (``signoff sim signoff/crux_tune.toml
 model --corner tt,ss_hot``, before that change).
 
 1.48 Noise swept over the band lost its spectrum
------------------------------------------------
+------------------------------------------------
 
 With the rf bench's noise analysis widened from one point to eleven across
 the band, ngspice left the integrated-noise plot current, and wrdata found no
@@ -453,7 +453,7 @@ script takes the noise figure at 3.55 GHz from the sweep
 (``signoff sim signoff/crux_tune.toml rf --corner tt``).
 
 1.49 Detector table fed from an ideal source
--------------------------------------------
+--------------------------------------------
 
 The first model bench drove the drain from an ideal voltage source and left
 the comparator off the hold pair, against the rules that a bench feeds a
@@ -576,7 +576,7 @@ The locked s11_band row (-9 dB) failed at ss_hot, so the match and the bank
 were retuned on this netlist (section 1.51).
 
 1.51 Match and bank retuned on the full-capacitance core
--------------------------------------------------------
+--------------------------------------------------------
 
 The extracted core with pre_layout=1 was swept over Lg, Ls and Ld, and over
 M1's current through the replica's width, with ``signoff sim
@@ -711,21 +711,21 @@ row r1_m1_current allows. An inner column carries two fingers' share and a
 strap carries the whole current at its end. The main paths are listed in
 the following table, from ``make layout`` on the landing commit.
 
-=======================  ==========  ============  ============  =====
-Path                     Layer       Width or cuts Current (mA)  Ratio
-=======================  ==========  ============  ============  =====
-d1 strap (M1 to M2)      Metal3      4.2 um        7.0           0.833
-drain strap (M2)         Metal3      4.2 um        7.0           0.833
-src neck, both legs      Metal4      4.8 um        7.0           0.729
-src band, each side      Metal4      2.57 um       3.5           0.681
-M2 column                Via1, Via2  1 each        0.219         0.547
-M1 column                Via1, Via2  1 each        0.189         0.473
-vss ring                 Metal1      0.16 um       0.14          0.389
-drain stack              TopVia1     16            7.0           0.312
-drain stack              Via3, Via4  72 each       7.0           0.243
-drain riser              TopMetal1   2.0 um        7.0           0.233
-tank bus                 TopMetal1   3.0 um        7.0           0.156
-=======================  ==========  ============  ============  =====
+=======================  ==========  =============  ============  =====
+Path                     Layer       Width or cuts  Current (mA)  Ratio
+=======================  ==========  =============  ============  =====
+d1 strap (M1 to M2)      Metal3      4.2 um         7.0           0.833
+drain strap (M2)         Metal3      4.2 um         7.0           0.833
+src neck, both legs      Metal4      4.8 um         7.0           0.729
+src band, each side      Metal4      2.57 um        3.5           0.681
+M2 column                Via1, Via2  1 each         0.219         0.547
+M1 column                Via1, Via2  1 each         0.189         0.473
+vss ring                 Metal1      0.16 um        0.14          0.389
+drain stack              TopVia1     16             7.0           0.312
+drain stack              Via3, Via4  72 each        7.0           0.243
+drain riser              TopMetal1   2.0 um         7.0           0.233
+tank bus                 TopMetal1   3.0 um         7.0           0.156
+=======================  ==========  =============  ============  =====
 
 Contacts, the iref and vcas bias paths and the rppd bodies are at 0.37 or
 below. The bench drawn of ``signoff/rf_core.toml`` reads the table, runs an
@@ -934,8 +934,8 @@ AC best code moves from 3 to 1. The bench's AC check therefore runs behind
 the same package, and its best code is 1. The pulses moved the held levels
 of alternate codes by about 10 mV, so no detector slope is fitted in that
 run. The amplifier's ground must reach the package ground through far less
-than a shared 1 nH bondwire, which the datasheet states among the
-integration needs.
+than a shared 1 nH bondwire, so the datasheet asks for the package to be
+simulated with the IP among the integration needs.
 
 1.61 Busy supply through the drain
 ----------------------------------

@@ -48,7 +48,7 @@ RF figures after calibration are the worst over the code that maximises S21
 at 3.55 GHz and its two neighbours, and mu is the least over all eight codes.
 The drawn core measures 241.6 by 154.5 um, and its layout script prints the
 kit-rule margins (largest distance from N+ to a substrate tie 2.28 um against
-20 um). The model's search over 1000 seeds at each corner (`make
+20 um, `make layout` on commit dc8f8d0). The model's search over 1000 seeds at each corner (`make
 model-seeds`, run once on commit c294ede with the detector table of that
 commit) ended on the AC best code in every seed; it has not been run again
 with the present table.
