@@ -30,6 +30,10 @@ TONE_DBM = -30.0
 TONES_DBM = (-36.0, -33.0, -30.0, -27.0, -24.0)
 TABLE_COUNT = 6
 COMPARATOR_INPUTS = ("inp", "inn")
+# The detector deck keeps what the detector's input, output and reset reach,
+# with the nets that its bias generator and enable inverter drive pinned.
+DETECTOR_LIVE = ("in", "out", "det_rst")
+DETECTOR_PINNED = ("vp", "vref", "en_b")
 
 
 def tone_name(dbm):
@@ -214,16 +218,31 @@ def main():
     comparator = netlist.instance_of(top, "strongarm")
     _, inner = netlist.input_load(cells_text, "strongarm", COMPARATOR_INPUTS)
     label = netlist.instance(comparator)[0]
+    # Both decks place the hold pair, then the detector with the elements
+    # that its input, output and reset reach ahead of its bias generator,
+    # then the comparator, so that those elements draw the same mismatch in
+    # the detector deck, where the bias generator is left out.
+    detector_label, detector_nodes, _, detector_parameters = netlist.instance(placed[0])
+    if detector_parameters:
+        raise ModelError(f"'{placed[0]}' sets parameters that the detector's copies would not carry")
+    whole = netlist.reached_first(cells_text, "peak_detector", DETECTOR_LIVE, DETECTOR_PINNED, "peak_detector_whole")
+    whole.append(" ".join([detector_label, *detector_nodes, "peak_detector_whole"]))
     idle_names = [f"idle_{net}" for net in inner]
-    log = decks.run("model_pedestal", tank + placed + [comparator] +
-                    [f".meas tran {name} find v({label}.{net}) at={{start+5.9*cycle}}" for name, net in zip(idle_names, inner)])
-    quiet = ngspice.measures(log, ["pedestal", *idle_names])
+    bias_names = [f"bias_{net}" for net in DETECTOR_PINNED]
+    log = decks.run("model_pedestal", tank + placed[1:] + whole + [comparator] +
+                    [f".meas tran {name} find v({label}.{net}) at={{start+5.9*cycle}}" for name, net in zip(idle_names, inner)] +
+                    [f".meas tran {name} find v({detector_label}.{net}) at={{start+5.9*cycle}}"
+                     for name, net in zip(bias_names, DETECTOR_PINNED)])
+    quiet = ngspice.measures(log, ["pedestal", *idle_names, *bias_names])
     pedestal = quiet["pedestal"]
     idle = {net: quiet[name] for name, net in zip(idle_names, inner)}
     input_load = netlist.placed_load(cells_text, "strongarm", COMPARATOR_INPUTS, comparator, idle)
+    bias = {net: quiet[name] for name, net in zip(bias_names, DETECTOR_PINNED)}
+    pinned = netlist.pinned_cell(cells_text, "peak_detector", DETECTOR_LIVE, bias, "peak_detector_pinned")
+    pinned.append(" ".join([detector_label, *detector_nodes, "peak_detector_pinned"]))
     segments = [f".param current{step + 1} = {currents[index]:.6g}" for step, index in enumerate(order)]
     segments += [f".param on_present{step + 1} = {flag}" for step, flag in enumerate(on_present)]
-    log = decks.run("model_detector", tank + segments + placed + input_load)
+    log = decks.run("model_detector", tank + segments + placed[1:] + pinned + input_load)
     names = [f"{kind}{step}" for kind in ("present", "best", "phase", "quadrature") for step in range(1, len(order) + 1)]
     held = ngspice.measures(log, names)
     window = 40e-9  # the four cycles of each integral in model_detector.sp
@@ -267,6 +286,7 @@ def main():
         "comparator_polarity": polarity,
         "best_error_mv": best_error * 1e3,
         "pedestal_mv": table.pedestal * 1e3,
+        **{f"pinned_{net}_mv": value * 1e3 for net, value in bias.items()},
         "detector_power": float(table.exponent(drain.max())),
         "deciding_difference_mv": tones[TONE_DBM]["sweep"]["deciding_difference_mv"],
         "handover_shift_lsb": tones[TONE_DBM]["sweep"]["handover_shift_lsb"],

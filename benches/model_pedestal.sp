@@ -4,7 +4,8 @@
 * The runner benches/model.py puts the models, cells, the parameters
 * drain_dc, tank_r, tank_l and tank_c, and the lines of crux_tune that place
 * the detector, the hold pair and the comparator ahead of this body, and
-* measures of the comparator's inner nets that its input devices reach. One
+* measures of the comparator's inner nets that its input devices reach and
+* of the detector's bias nets, which model_detector.sp pins. One
 * code of the search runs with no tone, the drain fed through the same tank
 * as in model_detector.sp: reset with the present capacitor joined at edge
 * 0, released at 1, present held at 5.5 and read at 5.9 cycles. With no tone

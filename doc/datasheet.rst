@@ -290,7 +290,9 @@ ff_cold    3.10     4.95     7.49     11.04    15.97
 
 At -33 dBm the difference misses the 7.5 mV of the margin rule at every
 corner (row k2_weak_margin). One model run took 111 to 130 CPU seconds in
-that run.
+that run. With the detector's bias pinned in the detector deck, a run takes
+36 to 47 CPU seconds and the differences above moved by at most 0.005 mV
+(the model bench at every corner, design notes 1.66).
 
 Every parameter comes from block runs that the model bench makes at the same
 corner, and the bench checks the model against a transistor-level run of the

@@ -1059,8 +1059,35 @@ the earlier deck printed came from its two holds opening at opposite phases
 of the tone, and with equal phases it is 0.00 to 0.10 mV. The tone at 10 ps
 steps sets a floor of about 2 CPU seconds a cycle an amplitude (a 20 ps
 step moved the levels by 5 mV), and the CI run of 301b4f6 took 111 to 130
-CPU seconds a run, so row model_run_60s stays open. This is its first
+CPU seconds a run, so row model_run_60s stayed open. This was its first
 recorded attempt.
+
+The second attempt pins the detector's bias as the first pinned the
+comparator. The detector deck places a copy of the detector that keeps what
+its input, output and reset reach, with vp, vref and en_b held at their
+voltages in the pedestal run, so its bias generator and enable inverter are
+left out, and det_en, det_rst and the two samples are ideal edges of 100 ps
+in place of their stdcell drivers. Run alone by ngspice on the tt deck of
+the CI run of 8905f52, the detector deck took 25 CPU seconds against 47 s
+for the whole detector with its drivers. Pinning vb as well moved the
+held levels by up to 0.16 mV, because vb carries the tone through the gate
+and drain capacitance of the current sources, so vb keeps its mirror. The
+kit draws mismatch for each device in netlist order: with the copy placed
+where the whole detector had been, the kept devices drew another sample's
+mismatch and the held levels of tt sample 7 moved by 1.4 to 2.3 mV. Both
+decks now place the hold pair, then the detector with the reached elements
+first, then the comparator. Against the whole detector with its drivers,
+rebuilt from the same runs, the held levels moved by 0.00 to 0.06 mV at tt
+and in tt samples 5, 7 and 19. At ss_hot, ss_cold, ff_hot and ff_cold they
+moved by at most 0.06 mV against the CI run of 8905f52, the deciding
+differences at all five tones by at most 0.005 mV at every corner, and no
+code changed. At tt the comparator's trip, found in steps of 0.117 mV, came
+one step lower with the common mode, and the codes at -36 and -33 dBm went
+from 3 to 2, where codes 2 and 3 hold equal levels (within 1 LSB, as the
+rows allow). One model run took 36 to 47 CPU seconds, 26 to 34 of them in
+the detector deck, in ``signoff sim signoff/crux_tune.toml model`` at tt
+with its 20 samples and at the four other corners on the sources of the
+commit that made this change, so row model_run_60s is met.
 
 2 Simulation cost
 =================

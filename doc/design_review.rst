@@ -387,8 +387,9 @@ below gives each finding with its fix and cover. Items still open are in
      - The search with swapping holds (89 cycles, done 883 ns after the
        reset release), a detector that settles in five cycles, and the
        comparator fault aimed at det_hold instead of 25 model runs.
-     - rows ``t1_done_time``, ``s4_settle_error``, ``model_run_60s`` (open)
-       and the stretch row ``c6_transient_cpu``; open item
+     - rows ``t1_done_time``, ``s4_settle_error``, ``model_run_60s`` (met
+       with the detector's bias pinned in the model's detector deck) and
+       the stretch row ``c6_transient_cpu``; open item
        ``ci_30_minutes``
    * - Q1
      - The first sequence could not meet 1 us.

@@ -242,3 +242,69 @@ def placed_load(text, model, inputs, placement, idle):
         rest = words[1 + len(element_nodes):]
         lines.append(" ".join([f"{label}_{name}", *mapped, *rest]))
     return lines
+
+
+# ------------------------------------------------------------------------------
+# Cell with its bias nets pinned
+# ------------------------------------------------------------------------------
+
+def split_cell(text, model, live, pinned):
+    """Ports, and the elements of a subcircuit that its live ports reach and those they don't.
+
+    An element is reached when a net it touches is reached from a live port
+    through elements, where supplies, the pinned inner nets and the ports
+    that are not live stop the walk. The elements left (a bias generator, an
+    enable inverter) only build the voltages of the pinned nets.
+    """
+    header, body = subckt(text, model)
+    ports = [word.lower() for word in header[2:] if "=" not in word]
+    live = [port.lower() for port in live]
+    pinned = [net.lower() for net in pinned]
+    if not live or not set(live) <= set(ports) or set(live) & set(SUPPLIES):
+        raise ModelError(f"the live ports {', '.join(live)} are not signal ports of {model}")
+    if set(pinned) & set(ports):
+        raise ModelError(f"{model}: only inner nets can be pinned, not {', '.join(sorted(set(pinned) & set(ports)))}")
+    elements = []
+    for line in body:
+        if not line.lower().startswith("x"):
+            raise ModelError(f"{model}: '{line}' is not an instance of a kit device")
+        elements.append((line, set(instance(line)[1])))
+    nets = set().union(*(nodes for _, nodes in elements)) if elements else set()
+    if not set(pinned) <= nets:
+        raise ModelError(f"{model} has no nets {', '.join(sorted(set(pinned) - nets))}")
+    stops = set(SUPPLIES) | set(pinned) | (set(ports) - set(live))
+    reached, frontier = set(live), list(live)
+    while frontier:
+        net = frontier.pop()
+        for _, nodes in elements:
+            if net in nodes:
+                for other in nodes - reached - stops:
+                    reached.add(other)
+                    frontier.append(other)
+    kept = [line for line, nodes in elements if nodes & reached]
+    left = [line for line, nodes in elements if not nodes & reached]
+    return ports, kept, left
+
+
+def reached_first(text, model, live, pinned, name):
+    """Copy of a subcircuit with the elements that its live ports reach ahead of the others.
+
+    The kit draws mismatch for each device in netlist order, so this copy and
+    pinned_cell give the reached elements the same draws when both are placed
+    at the same point of their decks.
+    """
+    ports, kept, left = split_cell(text, model, live, pinned)
+    return [f".subckt {name} {' '.join(ports)}", *kept, *left, f".ends {name}"]
+
+
+def pinned_cell(text, model, live, pinned, name):
+    """Copy of a subcircuit with inner nets pinned, keeping only what its live ports reach.
+
+    pinned maps inner nets to their voltages. The elements that only build
+    those voltages are left out (see split_cell), and a voltage source holds
+    each pinned net. The sources come last, so that the elements draw their
+    mismatch as in reached_first.
+    """
+    ports, kept, _ = split_cell(text, model, live, pinned)
+    sources = [f"vpin_{net.lower()} {net.lower()} 0 {value:.6g}" for net, value in pinned.items()]
+    return [f".subckt {name} {' '.join(ports)}", *kept, *sources, f".ends {name}"]
