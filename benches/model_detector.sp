@@ -5,9 +5,10 @@
 * drain_dc, tank_r, tank_l, tank_c, and current1 to current7 with
 * on_present1 to on_present7 (1 or 0), the detector's copy with its bias
 * nets pinned, the lines of crux_tune that place it and the hold pair, and
-* the comparator's input load ahead of this body. The detector starts enabled, and each segment runs one code of the
-* search on the capacitor that the runner picks: reset with the capacitor
-* joined at edge 0, released at 1, held at 5.5 and read at 5.9 cycles.
+* the comparator's input load ahead of this body. The detector starts
+* enabled, and each segment runs one code of the search on the capacitor
+* that the runner picks: reset with the capacitor joined at edge 0,
+* released at 1, held at 5.5 and read at 5.9 cycles.
 *
 * Each segment is 6 cycles, exactly 213 periods of the tone, so every hold
 * opens at the same phase of it. The held level follows that phase by about
@@ -66,18 +67,19 @@ bquadrature quadrature 0  v = (v(drain) - {drain_dc}) * cos(2 * pi * 3.55e9 * ti
 * ------------------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------------------
-* det_en stays high for the whole run. The runner places a copy of the
-* detector whose bias generator and enable inverter are left out, with vp,
-* vref and en_b pinned at their voltages in the pedestal run, and the
-* controls are ideal edges of 100 ps in place of their stdcell drivers. The
-* comparator is idle with its clock low, so it loads the holds through its
-* input devices alone, with its inner nets pinned in the same way. At tt
-* the held levels came within 0.06 mV of the whole detector with its
-* drivers, and the run took 47% less CPU time (design notes 1.66).
+* det_en stays high for the whole run, and every control reaches the
+* detector and the hold pair through its stdcell driver as in the circuit.
+* The runner places a copy of the detector whose bias generator and enable
+* inverter are left out, with vp, vref and en_b pinned at their voltages in
+* the pedestal run. The comparator is idle with its clock low, so it loads
+* the holds through its input devices alone, with its inner nets pinned in
+* the same way. At tt the held levels came within 0.08 mV of the whole
+* detector, and the run took 19% less CPU time (design notes 1.66).
 
-vdeten     detector_enable 0 {vdd}
+rdeten     vdd det_en_in      100
+xdrven     detector_enable det_en_in vdd vss     sg13g2_buf_2
 
-vreset     detector_reset 0 pwl(0 0
+vreset     reset_source 0 pwl(0 0
 +                         {start1} 0 {start1+edge} {vdd} {start1+cycle} {vdd} {start1+cycle+edge} 0
 +                         {start2} 0 {start2+edge} {vdd} {start2+cycle} {vdd} {start2+cycle+edge} 0
 +                         {start3} 0 {start3+edge} {vdd} {start3+cycle} {vdd} {start3+cycle+edge} 0
@@ -86,7 +88,7 @@ vreset     detector_reset 0 pwl(0 0
 +                         {start6} 0 {start6+edge} {vdd} {start6+cycle} {vdd} {start6+cycle+edge} 0
 +                         {start7} 0 {start7+edge} {vdd} {start7+cycle} {vdd} {start7+cycle+edge} 0)
 
-vpresent   sample_present 0 pwl(0 0
+vpresent   present_source 0 pwl(0 0
 +                         {start1} 0 {start1+edge} {vdd*on_present1} {start1+5.5*cycle} {vdd*on_present1} {start1+5.5*cycle+edge} 0
 +                         {start2} 0 {start2+edge} {vdd*on_present2} {start2+5.5*cycle} {vdd*on_present2} {start2+5.5*cycle+edge} 0
 +                         {start3} 0 {start3+edge} {vdd*on_present3} {start3+5.5*cycle} {vdd*on_present3} {start3+5.5*cycle+edge} 0
@@ -95,7 +97,7 @@ vpresent   sample_present 0 pwl(0 0
 +                         {start6} 0 {start6+edge} {vdd*on_present6} {start6+5.5*cycle} {vdd*on_present6} {start6+5.5*cycle+edge} 0
 +                         {start7} 0 {start7+edge} {vdd*on_present7} {start7+5.5*cycle} {vdd*on_present7} {start7+5.5*cycle+edge} 0)
 
-vbest      sample_best 0    pwl(0 0
+vbest      best_source 0  pwl(0 0
 +                         {start1} 0 {start1+edge} {vdd*on_best1} {start1+5.5*cycle} {vdd*on_best1} {start1+5.5*cycle+edge} 0
 +                         {start2} 0 {start2+edge} {vdd*on_best2} {start2+5.5*cycle} {vdd*on_best2} {start2+5.5*cycle+edge} 0
 +                         {start3} 0 {start3+edge} {vdd*on_best3} {start3+5.5*cycle} {vdd*on_best3} {start3+5.5*cycle+edge} 0
@@ -103,6 +105,13 @@ vbest      sample_best 0    pwl(0 0
 +                         {start5} 0 {start5+edge} {vdd*on_best5} {start5+5.5*cycle} {vdd*on_best5} {start5+5.5*cycle+edge} 0
 +                         {start6} 0 {start6+edge} {vdd*on_best6} {start6+5.5*cycle} {vdd*on_best6} {start6+5.5*cycle+edge} 0
 +                         {start7} 0 {start7+edge} {vdd*on_best7} {start7+5.5*cycle} {vdd*on_best7} {start7+5.5*cycle+edge} 0)
+
+rreset     reset_source reset_in      100
+rpresent   present_source present_in  100
+rbest      best_source best_in        100
+xdrvrst    detector_reset reset_in vdd vss       sg13g2_buf_2
+xdrvpres   sample_present present_in vdd vss     sg13g2_buf_2
+xdrvbest   sample_best best_in vdd vss           sg13g2_buf_2
 
 .save v(present) v(best) v(phase) v(quadrature)
 .tran 10p {stop} 0 10p

@@ -174,8 +174,9 @@ every corner and in every mismatch sample at tt (rows calibration and
 calibration_mismatch in section 4). In the CI run of 301b4f6 (extracted
 core) it ended on the AC best code at ff_cold and one code below it at the
 other corners and in the five samples, where codes 2 and 3 tie at tt (design
-notes, section 1.65). The levels that decide the result are listed beside it: the deciding difference
-at the comparator and the comparator's own offset (3 sigma over 30 samples).
+notes, section 1.65). The levels that decide the result are listed beside
+it: the deciding difference at the comparator and the comparator's own
+offset (3 sigma over 30 samples).
 
 ``make model-seeds`` ran the model's search over 1000 seeds at each corner,
 with the comparator's trip point and the hold error drawn from the spread of
@@ -291,7 +292,7 @@ ff_cold    3.10     4.95     7.49     11.04    15.97
 At -33 dBm the difference misses the 7.5 mV of the margin rule at every
 corner (row k2_weak_margin). One model run took 111 to 130 CPU seconds in
 that run. With the detector's bias pinned in the detector deck, a run takes
-36 to 47 CPU seconds and the differences above moved by at most 0.005 mV
+45 to 55 CPU seconds and the differences above moved by at most 0.003 mV
 (the model bench at every corner, design notes 1.66).
 
 Every parameter comes from block runs that the model bench makes at the same
@@ -356,10 +357,10 @@ The chip around rf_core must provide the following:
   through vss, and the tank behind Ld through vdd. Behind a shared 1 nH
   bondwire on each, S21 at 3.55 GHz falls from 14.5 to 10.7 dB at tt with
   the AC best code moving from 3 to 1 (calibration_busy on commit a02026f,
-  extracted core, design notes, section 1.60). Inductance in either rail lowers S21 and the stability factor, and a
-  bondwire on vdd acts as ground inductance through the on-chip decoupling,
-  so the package must be simulated with the IP before the figures of
-  section 4 are relied on.
+  extracted core, design notes, section 1.60). Inductance in either rail
+  lowers S21 and the stability factor, and a bondwire on vdd acts as ground
+  inductance through the on-chip decoupling, so the package must be
+  simulated with the IP before the figures of section 4 are relied on.
 
 8 Logic
 =======

@@ -1062,32 +1062,42 @@ step moved the levels by 5 mV), and the CI run of 301b4f6 took 111 to 130
 CPU seconds a run, so row model_run_60s stayed open. This was its first
 recorded attempt.
 
+The CI run of 8905f52 on the landing machine met the row under its pending
+row and so failed, while the same commit took 60.5 to 62.5 s a run at the
+corners here. A row this close to its limit passes or fails with the
+machine.
+
 The second attempt pins the detector's bias as the first pinned the
 comparator. The detector deck places a copy of the detector that keeps what
 its input, output and reset reach, with vp, vref and en_b held at their
 voltages in the pedestal run, so its bias generator and enable inverter are
-left out, and det_en, det_rst and the two samples are ideal edges of 100 ps
-in place of their stdcell drivers. Run alone by ngspice on the tt deck of
-the CI run of 8905f52, the detector deck took 25 CPU seconds against 47 s
-for the whole detector with its drivers. Pinning vb as well moved the
-held levels by up to 0.16 mV, because vb carries the tone through the gate
-and drain capacitance of the current sources, so vb keeps its mirror. The
-kit draws mismatch for each device in netlist order: with the copy placed
-where the whole detector had been, the kept devices drew another sample's
-mismatch and the held levels of tt sample 7 moved by 1.4 to 2.3 mV. Both
-decks now place the hold pair, then the detector with the reached elements
-first, then the comparator. Against the whole detector with its drivers,
-rebuilt from the same runs, the held levels moved by 0.00 to 0.06 mV at tt
-and in tt samples 5, 7 and 19. At ss_hot, ss_cold, ff_hot and ff_cold they
-moved by at most 0.06 mV against the CI run of 8905f52, the deciding
-differences at all five tones by at most 0.005 mV at every corner, and no
-code changed. At tt the comparator's trip, found in steps of 0.117 mV, came
-one step lower with the common mode, and the codes at -36 and -33 dBm went
-from 3 to 2, where codes 2 and 3 hold equal levels (within 1 LSB, as the
-rows allow). One model run took 36 to 47 CPU seconds, 26 to 34 of them in
-the detector deck, in ``signoff sim signoff/crux_tune.toml model`` at tt
-with its 20 samples and at the four other corners on the sources of the
-commit that made this change, so row model_run_60s is met.
+left out. Pinning vb as well moved the held levels by up to 0.16 mV,
+because vb carries the tone through the gate and drain capacitance of the
+current sources, so vb keeps its mirror. The kit draws mismatch for each
+device in netlist order: with the copy placed where the whole detector had
+been, the kept devices drew another sample's mismatch and the held levels
+of tt sample 7 moved by 1.4 to 2.3 mV. Both decks now place the hold pair,
+then the detector with the reached elements first, then the comparator.
+
+A first version of this attempt also drove det_en, det_rst and the two
+samples with ideal 100 ps edges in place of their stdcell drivers, which
+took the deck from 47 to 25 CPU seconds but broke the rule that every bench
+drives its controls through the kit's stdcells. The drivers are back, and
+the deck takes 38 s, both run alone by ngspice on the tt deck of the CI run
+of 8905f52.
+
+Against the whole detector with its drivers, rebuilt from the same run
+folders, the held levels moved by 0.03 to 0.08 mV at tt and in tt samples
+5, 7 and 19. At ss_hot, ss_cold, ff_hot and ff_cold they moved by at most
+0.08 mV against the CI run of 8905f52 and the deciding differences at all
+five tones by at most 0.003 mV at every corner. The found code was
+unchanged at -30 dBm at every corner and at every tone at tt. At ss_hot the
+codes at -36 and -33 dBm went from 1 to 2, the AC best code, where codes 1
+and 2 hold nearly equal levels. One model run took 45 to 55 CPU seconds, 36
+to 45 of them in the detector deck, in ``signoff sim
+signoff/crux_tune.toml model`` at tt with its 20 samples and at the four
+other corners, on the sources of the commit that restored the drivers, so
+row model_run_60s is met, by 4.8 s in the slowest run.
 
 2 Simulation cost
 =================

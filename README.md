@@ -38,9 +38,9 @@ targets are printed by `signoff run` as stretch rows and gate nothing.
 
 That run ended SIGNOFF OPEN on crux_tune. It met every locked row and missed
 four own rows (c1_s11_gate30, c5_deciding_margin, k2_weak_margin and
-model_run_60s), which are listed in `signoff/pending` with the other open
-items, except model_run_60s: the model's detector deck now pins the
-detector's bias, and a model run takes 36 to 47 CPU seconds (design notes,
+model_run_60s). The first three are listed in `signoff/pending` with the
+other open items. model_run_60s is met since the model's detector deck pins
+the detector's bias: a model run takes 45 to 55 CPU seconds (design notes,
 section 1.66). rf_core ended SIGNOFF PASS. The calibration rows are met within
 1 LSB. The search ended on the AC best code at ff_cold, and one code below
 it at the other corners and in the five mismatch samples at tt, where codes
